@@ -1,0 +1,40 @@
+# Ortap: `make` builds every cell and view under build/, `make test` runs every check.
+# Needs $PDK_ROOT (ihp-sg13g2), g++, cmake, Boost headers, python3 (3.11) and KLayout's
+# Python ($PYTHON_EXE) for the kit's run_drc.py.
+SHELL := /bin/bash
+PYTHON3 ?= python3
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+ORTAP   := build/bin/ortap
+KLPY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+NPROC   := $(shell nproc)
+SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp) CMakeLists.txt
+CELLS   := $(wildcard cells/*.cell) cells/row.spec
+
+.PHONY: all test rules clean
+all: build/row.json docs/row_template.md
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+$(ORTAP): $(SRC) $(VENV)/.done
+	cmake -S . -B build/cmake -DPYTHON=$(abspath $(PY)) -DCMAKE_BUILD_TYPE=Release > build/cmake.log
+	cmake --build build/cmake -j $(NPROC)
+
+# One run writes every cell's GDS, the solver models and the row description.
+build/row.json: $(ORTAP) $(CELLS)
+	$(ORTAP) build --cells cells --out build
+
+docs/row_template.md: build/row.json
+	cp build/row_template.md $@
+
+rules: $(ORTAP)
+	$(ORTAP) rules
+
+test: all
+	KLPY=$(KLPY) $(PY) -m pytest -n $(NPROC) -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,217 @@
+// ortap: parse the kit's rules, solve the row template and the cells, write GDS and models.
+//   ortap build  [options]   every cell -> OUT/gds/<cell>.gds, OUT/models/<model>.json, OUT/row.json
+//   ortap rules  [options]   each rule the generator uses, its value and the deck file:line
+//   ortap template [options] docs/row_template.md on stdout
+// options: --pdk-root P (default $PDK_ROOT)  --drc-dir D  --cells DIR (default cells)
+//          --out DIR (default build)  --set RULE=VALUE (override one parsed value, um)
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <sstream>
+
+#include "../generate/cells.hpp"
+#include "../generate/layout.hpp"
+#include "../rules/deck.hpp"
+#include "../solve/model.hpp"
+#include "../solve/row_template.hpp"
+
+namespace fs = std::filesystem;
+using namespace ortap;
+
+namespace {
+
+struct Options {
+  std::string cmd, pdk_root, drc_dir, cells = "cells", out = "build";
+  std::vector<std::pair<std::string, double>> sets;
+};
+
+struct Library {
+  Deck deck;
+  TechLef lef;
+  std::map<std::string, LayerNum> layers;
+  RowSpec spec;
+  RowTemplate T;
+  std::vector<CellSpec> specs;
+  std::vector<CellLayout> cells;
+  std::vector<Model> models;
+  long tap_pitch_sites = 0;
+  std::string tap_cell;
+};
+
+std::string um(long v, long g) {
+  std::ostringstream o;
+  o << std::fixed << std::setprecision(3) << double(v * g) / 1000.0;
+  return o.str();
+}
+
+Library build(const Options& o) {
+  const fs::path kit = fs::path(o.pdk_root) / "ihp-sg13g2";
+  const std::string drc = o.drc_dir.empty() ? (kit / "libs.tech/klayout/tech/drc").string() : o.drc_dir;
+  Library L{Deck::load(drc), {}, {}, {}, {}, {}, {}, {}, 0, {}};
+  for (auto& [r, v] : o.sets) L.deck.override_rule(r, v);
+  L.lef = load_tech_lef((kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").string(), L.deck.grid_nm());
+  L.layers = load_layers((kit / "libs.tech/klayout/tech/sg13g2.lyp").string());
+  L.spec = load_row_spec((fs::path(o.cells) / "row.spec").string());
+  L.models.emplace_back("row_template");
+  L.T = solve_row_template(L.deck, L.lef, L.spec, L.models.back());
+
+  std::vector<fs::path> files;
+  for (auto& e : fs::directory_iterator(o.cells))
+    if (e.path().extension() == ".cell") files.push_back(e.path());
+  std::sort(files.begin(), files.end());
+  if (files.empty()) throw std::runtime_error("no .cell files in " + o.cells);
+  std::vector<CellSpec> taps;
+  for (auto& f : files) {
+    CellSpec s = load_cell_spec(f.string());
+    if (s.name != f.stem().string()) throw std::runtime_error(f.string() + ": cell name differs from the file name");
+    if (s.kind == "tap") taps.push_back(s);
+    else {
+      L.models.emplace_back(s.name);
+      L.cells.push_back(build_fill(L.deck, L.T, s, L.models.back()));
+      L.specs.push_back(s);
+    }
+  }
+  if (taps.empty()) throw std::runtime_error("no tap cell in " + o.cells);
+  L.models.emplace_back("taps");
+  std::vector<TapGeom> geom;
+  auto tap_cells = build_taps(L.deck, L.T, taps, L.models.back(), geom);
+  // The latch-up pitch is set by the narrowest tap: the one a placer will use.
+  size_t narrow = 0;
+  for (size_t i = 0; i < tap_cells.size(); ++i) {
+    if (tap_cells[i].width < tap_cells[narrow].width) narrow = i;
+    L.cells.push_back(tap_cells[i]);
+    L.specs.push_back(taps[i]);
+  }
+  L.tap_cell = taps[narrow].name;
+  const TapGeom tap = geom[narrow];
+  L.models.emplace_back("tap_pitch");
+  L.tap_pitch_sites = solve_tap_pitch(L.deck, L.T, tap, L.models.back());
+  return L;
+}
+
+void write_file(const fs::path& p, const std::string& text) {
+  fs::create_directories(p.parent_path());
+  const fs::path tmp = p.string() + ".tmp";
+  {
+    std::ofstream out(tmp);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + tmp.string());
+  }
+  fs::rename(tmp, p);
+}
+
+std::string row_json(const Library& L) {
+  const long g = L.deck.grid_nm();
+  std::ostringstream o;
+  o << "{\n  \"grid_um\": " << um(1, g) << ",\n  \"site_um\": " << um(L.T.site, g) << ",\n  \"height_um\": "
+    << um(L.T.height, g) << ",\n  \"tap_cell\": \"" << L.tap_cell << "\",\n  \"tap_pitch_sites\": " << L.tap_pitch_sites
+    << ",\n  \"cells\": {";
+  for (size_t i = 0; i < L.cells.size(); ++i)
+    o << (i ? ",\n" : "\n") << "    \"" << L.cells[i].name << "\": {\"kind\": \"" << L.specs[i].kind
+      << "\", \"width_um\": " << um(L.cells[i].width, g) << ", \"sites\": " << L.cells[i].width / L.T.site << "}";
+  o << "\n  }\n}\n";
+  return o.str();
+}
+
+std::string rules_table(const Library& L) {
+  std::ostringstream o;
+  o << std::left << std::setw(14) << "rule" << std::setw(10) << "value" << "deck file:line (kind)\n";
+  for (auto& name : L.deck.used()) {
+    const Rule& r = L.deck.rule(name);
+    o << std::setw(14) << name << std::setw(10) << (std::to_string(r.um).substr(0, 6) + (r.overridden ? "*" : ""));
+    for (size_t i = 0; i < r.sources.size(); ++i)
+      o << (i ? ", " : "") << r.sources[i].file << ":" << r.sources[i].line << " (" << r.sources[i].kind << ")";
+    o << "\n";
+  }
+  return o.str();
+}
+
+std::string template_md(const Library& L) {
+  const long g = L.deck.grid_nm();
+  const RowTemplate& T = L.T;
+  std::ostringstream o;
+  o << "# hvx row template\n\nGenerated by `build/bin/ortap template` (run by `make`); do not edit.\n"
+    << "Solved with z3 under the rules parsed from the kit's DRC deck, re-solved with CP-SAT by `make test`.\n"
+    << "Lengths in um. y = 0 is the VSS rail axis, y = height the VDD rail axis.\n\n"
+    << "| parameter | value | bound by |\n|---|---|---|\n";
+  auto row = [&](const std::string& n, const std::string& v, const std::string& why) {
+    o << "| " << n << " | " << v << " | " << why << " |\n";
+  };
+  row("SITE hvxSite", um(T.site, g) + " x " + um(T.height, g), "site: Metal2 pitch " + um(T.m2_pitch, g) +
+      "; height: " + std::to_string(T.height / T.m1_pitch) + " Metal1 pitches of " + um(T.m1_pitch, g));
+  row("free Metal1 tracks", std::to_string(T.tracks), "tracks 1.." + std::to_string(T.tracks) + " between the rails");
+  for (auto& p : T.params) {
+    std::string why;
+    for (auto& b : p.binding) why += (why.empty() ? "" : "; ") + b;
+    const bool count = p.name == "tracks" || p.name == "site_pitches";
+    row(p.name, count ? std::to_string(p.value) : um(p.value, g), why.empty() ? "objective" : why);
+  }
+  row("tap cell", L.tap_cell, "narrowest tap");
+  row("max tap pitch", std::to_string(L.tap_pitch_sites) + " sites = " + um(L.tap_pitch_sites * T.site, g),
+      "LU.a / LU.b over the farthest diffusion point (Manhattan)");
+  o << "\n## Cells\n\n| cell | kind | width | sites |\n|---|---|---|---|\n";
+  for (size_t i = 0; i < L.cells.size(); ++i)
+    o << "| " << L.cells[i].name << " | " << L.specs[i].kind << " | " << um(L.cells[i].width, g) << " | "
+      << L.cells[i].width / T.site << " |\n";
+  o << "\n## Rules used\n\n```\n" << rules_table(L) << "```\n";
+  return o.str();
+}
+
+Options parse(int argc, char** argv) {
+  Options o;
+  if (const char* p = std::getenv("PDK_ROOT")) o.pdk_root = p;
+  if (argc < 2) throw std::runtime_error("usage: ortap build|rules|template [options]");
+  o.cmd = argv[1];
+  for (int i = 2; i < argc; ++i) {
+    std::string a = argv[i];
+    auto next = [&]() -> std::string {
+      if (i + 1 >= argc) throw std::runtime_error("missing value after " + a);
+      return argv[++i];
+    };
+    if (a == "--pdk-root") o.pdk_root = next();
+    else if (a == "--drc-dir") o.drc_dir = next();
+    else if (a == "--cells") o.cells = next();
+    else if (a == "--out") o.out = next();
+    else if (a == "--set") {
+      std::string s = next();
+      auto eq = s.find('=');
+      if (eq == std::string::npos) throw std::runtime_error("--set wants RULE=VALUE, got " + s);
+      o.sets.push_back({s.substr(0, eq), std::stod(s.substr(eq + 1))});
+    } else throw std::runtime_error("unknown option " + a);
+  }
+  if (o.pdk_root.empty()) throw std::runtime_error("PDK_ROOT is not set (or give --pdk-root)");
+  return o;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    Options o = parse(argc, argv);
+    Library L = build(o);
+    if (o.cmd == "rules") {
+      std::cout << rules_table(L);
+    } else if (o.cmd == "template") {
+      std::cout << template_md(L);
+    } else if (o.cmd == "build") {
+      const fs::path out(o.out);
+      for (auto& m : L.models) write_file(out / "models" / (m.name() + ".json"), m.to_json());
+      for (auto& c : L.cells) {
+        fs::create_directories(out / "gds");
+        write_gds((out / "gds" / (c.name + ".gds")).string(), c.name, {c}, L.layers, L.deck.grid_nm());
+      }
+      write_gds((out / "gds" / "hvx.gds").string(), "hvx", L.cells, L.layers, L.deck.grid_nm());
+      write_file(out / "row.json", row_json(L));
+      write_file(out / "row_template.md", template_md(L));
+    } else {
+      throw std::runtime_error("unknown command " + o.cmd);
+    }
+  } catch (const std::exception& e) {
+    std::cerr << "ortap: error: " << e.what() << "\n";
+    return 1;
+  }
+  return 0;
+}

@@ -1,0 +1,172 @@
+#include "cells.hpp"
+
+#include <fstream>
+#include <regex>
+#include <stdexcept>
+
+namespace ortap {
+
+CellSpec load_cell_spec(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read cell source " + path);
+  CellSpec s;
+  s.file = path;
+  const std::regex kv(R"(^\s*([a-z_]+)\s+(.+?)\s*$)");
+  int n = 0;
+  auto err = [&](const std::string& what) {
+    return std::runtime_error(path + ":" + std::to_string(n) + ": " + what);
+  };
+  auto num = [&](const std::string& v) {
+    if (!std::regex_match(v, std::regex("[0-9]+"))) throw err("expected a whole number, got '" + v + "'");
+    return std::stoi(v);
+  };
+  for (std::string l; std::getline(in, l);) {
+    ++n;
+    if (std::regex_match(l, std::regex(R"(^\s*(#.*)?$)"))) continue;
+    std::smatch m;
+    if (!std::regex_match(l, m, kv)) throw err("cannot parse '" + l + "'");
+    const std::string k = m[1], v = m[2];
+    if (k == "cell") s.name = v;
+    else if (k == "kind") s.kind = v;
+    else if (k == "about") s.about = v;
+    else if (k == "sites") s.sites = num(v);
+    else if (k == "contacts_min") s.contacts_min = num(v);
+    else throw err("unknown key '" + k + "'");
+  }
+  if (s.name.empty() || s.kind.empty()) throw std::runtime_error(path + ": needs 'cell' and 'kind'");
+  if (s.kind == "fill" && s.sites < 1) throw std::runtime_error(path + ": a fill needs 'sites'");
+  if (s.kind == "tap" && s.contacts_min < 1) throw std::runtime_error(path + ": a tap needs 'contacts_min'");
+  if (s.kind != "fill" && s.kind != "tap") throw std::runtime_error(path + ": unknown kind '" + s.kind + "'");
+  return s;
+}
+
+CellLayout row_background(const std::string& name, const RowTemplate& T, long w) {
+  CellLayout c;
+  c.name = name;
+  c.width = w;
+  c.height = T.height;
+  const long H = T.height;
+  c.add("prBoundary.drawing", {0, 0, w, H});
+  c.add("NWell.drawing", {0, T.nwell, w, H + T.nwell_ext});
+  c.add("ThickGateOx.drawing", {0, -T.tgo_ext, w, H + T.tgo_ext});
+  c.add("pSD.drawing", {0, -T.psd_tie, w, T.psd_tie});
+  c.add("pSD.drawing", {0, T.psd0, w, T.psd1});
+  for (auto [net, y] : {std::pair<const char*, long>{"VSS", 0}, {"VDD", H}}) {
+    Rect r{0, y - T.rail_hw, w, y + T.rail_hw};
+    c.add("Metal1.drawing", r);
+    c.add("Metal1.pin", r);
+    c.labels.push_back({net, "Metal1.text", w / 2, y});
+  }
+  return c;
+}
+
+CellLayout build_fill(const Deck& d, const RowTemplate& T, const CellSpec& s, Model& m) {
+  Lin k = m.var("sites", 1, 1000);
+  m.eq(k, m.constant(s.sites), s.file + ": sites");
+  m.minimize(k, "width in sites");
+  m.solve();
+  (void)d;
+  return row_background(s.name, T, m.val(k) * T.site);
+}
+
+std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const std::vector<CellSpec>& specs, Model& m,
+                                   std::vector<TapGeom>& geom) {
+  const long a = T.cont, enc = d.len("Cnt.c");
+  const long act_h = 2 * T.tie_hh;
+  const long half_space = (d.len("Act.b") + 1) / 2;  // a neighbouring tap's tie may face this one
+  // Ties sit on the rail axis that two rows share, so the taps of the next row overlap ours.
+  // All tie contacts of the library therefore lie on one grid, phase + i * site: any two
+  // either coincide or keep Cnt.b. The phase is shared by all taps, hence one model.
+  if (T.site - a < d.len("Cnt.b")) throw std::runtime_error("Cnt.b: one Cont per site does not fit the site");
+  Lin phase = m.var("tie_phase", 0, T.site - 1);
+  Lin zero = m.constant(0);
+  struct Tie { std::string name; Lin x0, x1, j, n; };
+  struct Tap { Lin k; std::vector<Tie> ties; };
+  std::vector<Tap> taps;
+  for (const auto& s : specs) {
+    Tap tap{m.var(s.name + ".sites", 1, 1000), {}};
+    Lin W = T.site * tap.k;
+    // A tap must be clean on its own: oxide, well and implant strips as wide as the rules ask.
+    m.ge(W, zero + d.len("TGO.f"), s.name + " TGO.f: ThickGateOx width");
+    m.ge(W, zero + d.len("NW.a"), s.name + " NW.a: NWell width");
+    m.ge(W, zero + d.len("pSD.a"), s.name + " pSD.a: pSD width");
+    m.ge(2 * T.psd_tie * W, zero + d.area("pSD.k"), s.name + " pSD.k: pSD area (tie strip)");
+    m.ge((T.psd1 - T.psd0) * W, zero + d.area("pSD.k"), s.name + " pSD.k: pSD area (PMOS strip)");
+    for (const char* t : {"ptap", "ntap"}) {
+      const std::string p = s.name + "." + t;
+      const bool ntap = std::string(t) == "ntap";
+      Tie tie{t, m.var(p + "_x0", 0, 100000), m.var(p + "_x1", 0, 100000), m.var(p + "_site0", 0, 1000),
+              m.var(p + "_n", 1, 1000)};
+      // Insets from the cell sides: oxide and well stop at the cell edge at a row end.
+      for (Lin e : {tie.x0, W - tie.x1}) {
+        m.ge(e, zero + d.len("TGO.a"), p + " TGO.a: ThickGateOx extension over Activ");
+        m.ge(e, zero + half_space, p + " Act.b/2: Activ space to the neighbour");
+        if (ntap) m.ge(e, zero + d.len("NW.e1"), p + " NW.e1: NWell enclosure of the well tie");
+      }
+      // n contacts, one per site from site j on.
+      Lin c0 = T.site * tie.j + phase;
+      Lin cend = c0 + T.site * tie.n - (T.site - a);
+      m.ge(c0, tie.x0 + enc, p + " Cnt.c: Activ enclosure of Cont");
+      m.ge(tie.x1, cend + enc, p + " Cnt.c: Activ enclosure of Cont");
+      m.ge(c0, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
+      m.ge(W - cend, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
+      const char* lu = ntap ? "LU.d" : "LU.d1";
+      m.le(c0 - tie.x0, zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
+      m.le(tie.x1 - cend, zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
+      m.ge(tie.x1 - tie.x0, zero + d.len("Act.a"), p + " Act.a: Activ width");
+      m.ge(act_h * (tie.x1 - tie.x0), zero + d.area("Act.d"), p + " Act.d: Activ area");
+      m.ge(tie.n, zero + s.contacts_min, s.file + ": contacts_min");
+      tap.ties.push_back(tie);
+    }
+    taps.push_back(tap);
+  }
+  for (size_t i = 0; i < taps.size(); ++i) m.minimize(taps[i].k, specs[i].name + " width in sites");
+  Lin contacts = zero, length = zero, left = phase;
+  for (auto& tap : taps)
+    for (auto& tie : tap.ties) {
+      contacts = contacts + tie.n;
+      length = length + (tie.x1 - tie.x0);
+      left = left + tie.x0 + tie.j;
+    }
+  m.maximize(contacts, "tie contacts");
+  m.maximize(length, "tie Activ length");
+  m.minimize(left, "ties left-most (a unique answer)");
+  m.solve();
+
+  std::vector<CellLayout> out;
+  geom.clear();
+  for (size_t i = 0; i < taps.size(); ++i) {
+    CellLayout c = row_background(specs[i].name, T, m.val(T.site * taps[i].k));
+    TapGeom g;
+    for (auto& tie : taps[i].ties) {
+      const bool ptap = tie.name == "ptap";
+      const long y = ptap ? 0 : T.height;
+      const long x0 = m.val(tie.x0), x1 = m.val(tie.x1);
+      c.add("Activ.drawing", {x0, y - T.tie_hh, x1, y + T.tie_hh});
+      for (long n = 0; n < m.val(tie.n); ++n) {
+        const long cx = (m.val(tie.j) + n) * T.site + m.val(phase);
+        c.add("Cont.drawing", {cx, y - a / 2, cx + a, y - a / 2 + a});
+      }
+      (ptap ? g.ptap_x0 : g.ntap_x0) = x0;
+      (ptap ? g.ptap_x1 : g.ntap_x1) = x1;
+    }
+    geom.push_back(g);
+    out.push_back(c);
+  }
+  return out;
+}
+
+long solve_tap_pitch(const Deck& d, const RowTemplate& T, const TapGeom& tap, Model& m) {
+  Lin q = m.var("pitch_sites", 1, 100000);
+  Lin P = T.site * q;
+  // Farthest diffusion point lies halfway between two taps, at the far edge of its strip.
+  const long dy_n = T.n1 - T.tie_hh;              // NMOS (N+Activ) to the substrate tie
+  const long dy_p = (T.height - T.tie_hh) - T.p0;  // PMOS (P+Activ in NWell) to the well tie
+  m.le(P + tap.ptap_x0 - tap.ptap_x1 + 2 * dy_n, m.constant(2 * d.len("LU.b")), "LU.b: N+Activ to substrate tie");
+  m.le(P + tap.ntap_x0 - tap.ntap_x1 + 2 * dy_p, m.constant(2 * d.len("LU.a")), "LU.a: P+Activ in NWell to well tie");
+  m.maximize(q, "tap pitch in sites");
+  m.solve();
+  return m.val(q);
+}
+
+}  // namespace ortap

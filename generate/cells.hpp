@@ -1,0 +1,39 @@
+// Cell sources (cells/<name>.cell) and the generators of tap and fill cells.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "../rules/deck.hpp"
+#include "../solve/model.hpp"
+#include "../solve/row_template.hpp"
+#include "layout.hpp"
+
+namespace ortap {
+
+struct CellSpec {
+  std::string name, kind, file, about;
+  int sites = 0;         // fill: width in sites
+  int contacts_min = 0;  // tap: Cont per tie at least
+};
+// Parses one cell source; errors name the file and line.
+CellSpec load_cell_spec(const std::string& path);
+
+// Layers every cell of the row carries from edge to edge, so that abutted and flipped cells
+// merge: NWell, ThickGateOx, the two pSD strips, the Metal1 rails with their pins, prBoundary.
+CellLayout row_background(const std::string& name, const RowTemplate& T, long width);
+
+CellLayout build_fill(const Deck& d, const RowTemplate& T, const CellSpec& s, Model& m);
+
+struct TapGeom {
+  long ptap_x0 = 0, ptap_x1 = 0, ntap_x0 = 0, ntap_x1 = 0;
+};
+// All tap cells in one model: they share the phase of the tie-contact grid.
+std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const std::vector<CellSpec>& specs, Model& m,
+                                   std::vector<TapGeom>& geom);
+
+// Largest tap-to-tap pitch (origin to origin, in sites) that keeps every point of the
+// diffusion strips within LU.a / LU.b of a tie of the same row (Manhattan distance, which is
+// never shorter than the deck's stepwise sizing).
+long solve_tap_pitch(const Deck& d, const RowTemplate& T, const TapGeom& tap, Model& m);
+
+}  // namespace ortap

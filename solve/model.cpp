@@ -1,0 +1,133 @@
+#include "model.hpp"
+
+#include <z3++.h>
+
+#include <sstream>
+#include <stdexcept>
+
+namespace ortap {
+
+Lin operator+(Lin a, const Lin& b) {
+  a.t.insert(a.t.end(), b.t.begin(), b.t.end());
+  a.c += b.c;
+  return a;
+}
+Lin operator-(Lin a, const Lin& b) { return a + (-1) * b; }
+Lin operator*(long k, Lin a) {
+  for (auto& p : a.t) p.second *= k;
+  a.c *= k;
+  return a;
+}
+Lin operator+(Lin a, long k) { a.c += k; return a; }
+Lin operator-(Lin a, long k) { a.c -= k; return a; }
+
+Lin Model::var(const std::string& name, long lo, long hi) {
+  if (index_.count(name)) throw std::logic_error(name_ + ": variable " + name + " defined twice");
+  index_[name] = int(vars_.size());
+  vars_.push_back({name, lo, hi});
+  Lin l;
+  l.t.push_back({int(vars_.size() - 1), 1});
+  return l;
+}
+
+void Model::ge(const Lin& a, const Lin& b, const std::string& why) { cons_.push_back({a - b, false, why}); }
+void Model::eq(const Lin& a, const Lin& b, const std::string& why) { cons_.push_back({a - b, true, why}); }
+
+static z3::expr to_z3(z3::context& c, const std::vector<z3::expr>& v, const Lin& l) {
+  z3::expr e = c.int_val(int64_t(l.c));
+  for (auto& [i, k] : l.t) e = e + c.int_val(int64_t(k)) * v[i];
+  return e;
+}
+
+void Model::solve() {
+  z3::context c;
+  z3::optimize opt(c);
+  std::vector<z3::expr> v;
+  for (auto& x : vars_) {
+    v.push_back(c.int_const(x.name.c_str()));
+    opt.add(v.back() >= c.int_val(int64_t(x.lo)) && v.back() <= c.int_val(int64_t(x.hi)));
+  }
+  for (auto& k : cons_) {
+    auto e = to_z3(c, v, k.e);
+    opt.add(k.eq ? e == 0 : e >= 0);
+  }
+  for (auto& o : obj_) {  // z3 treats several objectives lexicographically, in this order
+    auto e = to_z3(c, v, o.e);
+    if (o.min) opt.minimize(e); else opt.maximize(e);
+  }
+  if (opt.check() != z3::sat) throw std::runtime_error("model " + name_ + " has no solution");
+  auto m = opt.get_model();
+  sol_.clear();
+  for (auto& e : v) sol_.push_back(m.eval(e, true).get_numeral_int64());
+}
+
+long Model::val(const std::string& var) const {
+  auto f = index_.find(var);
+  if (f == index_.end() || sol_.empty()) throw std::logic_error(name_ + ": no value for " + var);
+  return sol_[f->second];
+}
+
+long Model::val(const Lin& e) const {
+  long s = e.c;
+  for (auto& [i, k] : e.t) s += k * sol_.at(i);
+  return s;
+}
+
+std::vector<long> Model::objective_values() const {
+  std::vector<long> r;
+  for (auto& o : obj_) r.push_back(val(o.e));
+  return r;
+}
+
+std::vector<std::string> Model::binding(const std::string& var) const {
+  std::vector<std::string> r;
+  const int id = index_.at(var);
+  for (auto& k : cons_) {
+    bool mentions = false;
+    for (auto& p : k.e.t) mentions |= (p.first == id && p.second != 0);
+    if (mentions && !k.eq && val(k.e) == 0) r.push_back(k.why);
+  }
+  return r;
+}
+
+static void lin_json(std::ostream& o, const Lin& l) {
+  o << "{\"c\": " << l.c << ", \"t\": [";
+  for (size_t i = 0; i < l.t.size(); ++i) o << (i ? ", " : "") << "[" << l.t[i].first << ", " << l.t[i].second << "]";
+  o << "]}";
+}
+
+static std::string esc(const std::string& s) {
+  std::string r;
+  for (char ch : s) {
+    if (ch == '"' || ch == '\\') r += '\\';
+    r += ch;
+  }
+  return r;
+}
+
+std::string Model::to_json() const {
+  std::ostringstream o;
+  o << "{\"name\": \"" << esc(name_) << "\",\n \"vars\": [";
+  for (size_t i = 0; i < vars_.size(); ++i)
+    o << (i ? ",\n  " : "\n  ") << "{\"name\": \"" << esc(vars_[i].name) << "\", \"lo\": " << vars_[i].lo
+      << ", \"hi\": " << vars_[i].hi << "}";
+  o << "],\n \"cons\": [";
+  for (size_t i = 0; i < cons_.size(); ++i) {
+    o << (i ? ",\n  " : "\n  ") << "{\"eq\": " << (cons_[i].eq ? "true" : "false") << ", \"why\": \""
+      << esc(cons_[i].why) << "\", \"e\": ";
+    lin_json(o, cons_[i].e);
+    o << "}";
+  }
+  o << "],\n \"objectives\": [";
+  for (size_t i = 0; i < obj_.size(); ++i) {
+    o << (i ? ",\n  " : "\n  ") << "{\"sense\": \"" << (obj_[i].min ? "min" : "max") << "\", \"what\": \""
+      << esc(obj_[i].what) << "\", \"e\": ";
+    lin_json(o, obj_[i].e);
+    if (!sol_.empty()) o << ", \"z3\": " << val(obj_[i].e);
+    o << "}";
+  }
+  o << "]}\n";
+  return o.str();
+}
+
+}  // namespace ortap

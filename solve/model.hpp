@@ -1,0 +1,55 @@
+// A small linear integer model on the 5 nm grid. Solved with z3 (lexicographic objectives);
+// exported as JSON so that tools/cpsat_check.py can re-solve the very same model with CP-SAT.
+#pragma once
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace ortap {
+
+struct Lin {  // sum(coef * var) + c
+  std::vector<std::pair<int, long>> t;
+  long c = 0;
+};
+Lin operator+(Lin a, const Lin& b);
+Lin operator-(Lin a, const Lin& b);
+Lin operator*(long k, Lin a);
+Lin operator+(Lin a, long k);
+Lin operator-(Lin a, long k);
+
+class Model {
+ public:
+  explicit Model(std::string name) : name_(std::move(name)) {}
+  Lin var(const std::string& name, long lo, long hi);
+  Lin constant(long k) const { Lin l; l.c = k; return l; }
+  // a >= b, a == b; `why` names the rule(s) that the constraint stands for.
+  void ge(const Lin& a, const Lin& b, const std::string& why);
+  void le(const Lin& a, const Lin& b, const std::string& why) { ge(b, a, why); }
+  void eq(const Lin& a, const Lin& b, const std::string& why);
+  void minimize(const Lin& e, const std::string& what) { obj_.push_back({e, true, what}); }
+  void maximize(const Lin& e, const std::string& what) { obj_.push_back({e, false, what}); }
+
+  // Solve with z3; throws std::runtime_error naming the model if infeasible.
+  void solve();
+  long val(const std::string& var) const;
+  long val(const Lin& e) const;
+  std::vector<long> objective_values() const;
+  std::string to_json() const;
+  const std::string& name() const { return name_; }
+  // Constraints that hold with equality at the optimum: "what binds".
+  std::vector<std::string> binding(const std::string& var) const;
+
+ private:
+  struct Var { std::string name; long lo, hi; };
+  struct Con { Lin e; bool eq; std::string why; };  // e >= 0 or e == 0
+  struct Obj { Lin e; bool min; std::string what; };
+  std::string name_;
+  std::vector<Var> vars_;
+  std::map<std::string, int> index_;
+  std::vector<Con> cons_;
+  std::vector<Obj> obj_;
+  std::vector<long> sol_;
+};
+
+}  // namespace ortap

@@ -1,0 +1,37 @@
+"""Shared helpers for the tests: run ortap, build DRC layouts, run the kit's DRC."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ORTAP = ROOT / "build/bin/ortap"
+KLPY = os.environ.get("KLPY") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
+DRC_DIR = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc"
+
+sys.path.insert(0, str(ROOT / "checks"))
+
+
+def ortap(*args, check=True):
+    r = subprocess.run([str(ORTAP), *map(str, args)], capture_output=True, text=True, cwd=ROOT)
+    if check and r.returncode:
+        raise AssertionError(f"ortap {' '.join(map(str, args))} failed:\n{r.stderr}")
+    return r
+
+
+def build(out, *extra):
+    ortap("build", "--cells", ROOT / "cells", "--out", out, *extra)
+    return json.loads((Path(out) / "row.json").read_text())
+
+
+def layouts(build_dir, case_dir):
+    subprocess.run([KLPY, str(ROOT / "checks/layouts.py"), str(Path(build_dir) / "gds/hvx.gds"),
+                    str(Path(build_dir) / "row.json"), str(case_dir)], check=True)
+
+
+def drc(gds):
+    """Kit DRC on one GDS (its top cell); returns {rule: count} read from the .lyrdb."""
+    import drc as drc_mod  # checks/drc.py
+    _, res = drc_mod.run_one(gds)
+    return res["rules"]
