@@ -10,10 +10,13 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include "../generate/cells.hpp"
+#include "../generate/cdl.hpp"
 #include "../generate/layout.hpp"
+#include "../generate/logic.hpp"
 #include "../rules/deck.hpp"
 #include "../solve/model.hpp"
 #include "../solve/row_template.hpp"
@@ -38,6 +41,7 @@ struct Library {
   std::vector<CellLayout> cells;
   std::vector<Model> models;
   long tap_pitch_sites = 0;
+  long tie_phase = 0;
   std::string tap_cell;
 };
 
@@ -63,11 +67,12 @@ Library build(const Options& o) {
     if (e.path().extension() == ".cell") files.push_back(e.path());
   std::sort(files.begin(), files.end());
   if (files.empty()) throw std::runtime_error("no .cell files in " + o.cells);
-  std::vector<CellSpec> taps;
+  std::vector<CellSpec> taps, devices;
   for (auto& f : files) {
     CellSpec s = load_cell_spec(f.string());
     if (s.name != f.stem().string()) throw std::runtime_error(f.string() + ": cell name differs from the file name");
     if (s.kind == "tap") taps.push_back(s);
+    else if (s.kind == "device" || s.kind == "antenna") devices.push_back(s);
     else {
       L.models.emplace_back(s.name);
       L.cells.push_back(build_fill(L.deck, L.T, s, L.models.back()));
@@ -77,7 +82,7 @@ Library build(const Options& o) {
   if (taps.empty()) throw std::runtime_error("no tap cell in " + o.cells);
   L.models.emplace_back("taps");
   std::vector<TapGeom> geom;
-  auto tap_cells = build_taps(L.deck, L.T, taps, L.models.back(), geom);
+  auto tap_cells = build_taps(L.deck, L.T, taps, L.models.back(), geom, L.tie_phase);
   // The latch-up pitch is set by the narrowest tap: the one a placer will use.
   size_t narrow = 0;
   for (size_t i = 0; i < tap_cells.size(); ++i) {
@@ -86,6 +91,14 @@ Library build(const Options& o) {
     L.specs.push_back(taps[i]);
   }
   L.tap_cell = taps[narrow].name;
+  // Device cells, from their hand-written CDL beside the cell source.
+  for (auto& s : devices) {
+    const CdlCell cdl = load_cdl((fs::path(o.cells) / (s.name + ".cdl")).string(), s.name);
+    DeviceCell dc = build_device_cell(L.deck, L.T, L.tie_phase, s, cdl);
+    L.models.push_back(dc.model);
+    L.cells.push_back(dc.layout);
+    L.specs.push_back(s);
+  }
   const TapGeom tap = geom[narrow];
   L.models.emplace_back("tap_pitch");
   L.tap_pitch_sites = solve_tap_pitch(L.deck, L.T, tap, L.models.back());
@@ -198,7 +211,13 @@ int main(int argc, char** argv) {
       std::cout << template_md(L);
     } else if (o.cmd == "build") {
       const fs::path out(o.out);
-      for (auto& m : L.models) write_file(out / "models" / (m.name() + ".json"), m.to_json());
+      std::set<std::string> fresh;
+      for (auto& m : L.models) {
+        write_file(out / "models" / (m.name() + ".json"), m.to_json());
+        fresh.insert(m.name() + ".json");
+      }
+      for (auto& e : fs::directory_iterator(out / "models"))  // models of cells no longer built
+        if (!fresh.count(e.path().filename().string())) fs::remove(e.path());
       for (auto& c : L.cells) {
         fs::create_directories(out / "gds");
         write_gds((out / "gds" / (c.name + ".gds")).string(), c.name, {c}, L.layers, L.deck.grid_nm());

@@ -64,35 +64,46 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
-def array_case(lib, row, outdir, rows=6):
+def array_case(lib, row, outdir, max_rows=16):
+    """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long; cells taken
+    round-robin (a different neighbour each time) until every cell has sat in a flipped and in
+    an unflipped row and next to a tap on either side."""
     tap = row["tap_cell"]
     cells = row["cells"]
     site, h = row["site_um"], row["height_um"]
     pitch = row["tap_pitch_sites"]
-    others = [n for n in sorted(cells) if n != tap]
+    room = pitch - cells[tap]["sites"]
+    others = [n for n in sorted(cells) if n != tap and n != "hvx_fill_1"]
+    if any(cells[n]["sites"] > room for n in others):
+        raise SystemExit("layouts.py: a cell is wider than one tap pitch")
     ly = new_layout(lib)
     m = copy_masters(ly, lib, sorted(cells))
     top = ly.create_cell("hvx_array")
-    for r in range(rows):
+    seen = set()
+    queue, r = list(others), 0
+    while r < max_rows and (r < 4 or len(seen) < 2 * len(others) or r % 2):
         flip = r % 2 == 1
         y = (r + 1) * h if flip else r * h
-        # each row: tap, every other cell (order rotated per row so that each pair abuts
-        # differently), fill_1 up to the latch-up pitch, tap, and the same once more.
-        order = others[r % len(others):] + others[:r % len(others)]
-        x_sites = 0
-        for span in range(2):
-            place(top, m[tap], x_sites * site, y, flip, ly.dbu)
-            start = x_sites
-            x_sites += cells[tap]["sites"]
-            for n in order:
-                place(top, m[n], x_sites * site, y, flip, ly.dbu)
-                x_sites += cells[n]["sites"]
-            if x_sites - start > pitch:
-                raise SystemExit("layouts.py: the cells do not fit in one tap pitch")
-            while x_sites - start < pitch:  # next tap origin exactly one pitch on
-                place(top, m["hvx_fill_1"], x_sites * site, y, flip, ly.dbu)
-                x_sites += 1
-        place(top, m[tap], x_sites * site, y, flip, ly.dbu)
+        x = 0
+        for _ in range(2):  # two segments a row
+            place(top, m[tap], x * site, y, flip, ly.dbu)
+            x += cells[tap]["sites"]
+            used = 0
+            while queue and used + cells[queue[0]]["sites"] <= room:
+                n = queue.pop(0)
+                place(top, m[n], x * site, y, flip, ly.dbu)
+                seen.add((n, flip))
+                x += cells[n]["sites"]
+                used += cells[n]["sites"]
+                if not queue:
+                    queue = others[(r + 1) % len(others):] + others[:(r + 1) % len(others)]
+            while used < room:  # fill_1 up to the next tap, one pitch on
+                place(top, m["hvx_fill_1"], x * site, y, flip, ly.dbu)
+                seen.add(("hvx_fill_1", flip))
+                x += 1
+                used += 1
+        place(top, m[tap], x * site, y, flip, ly.dbu)
+        r += 1
     ly.write(str(outdir / "hvx_array.gds"))
     placed = [p[1:] for p in PLACED if p[0] == "hvx_array"]
     (outdir / "hvx_array.json").write_text(json.dumps(placed))

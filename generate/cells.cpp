@@ -35,6 +35,7 @@ CellSpec load_cell_spec(const std::string& path) {
   }
   if (s.name.empty() || s.kind.empty()) throw std::runtime_error(path + ": needs 'cell' and 'kind'");
   if (s.kind == "fill" && s.sites < 1) throw std::runtime_error(path + ": a fill needs 'sites'");
+  if (s.kind == "device" || s.kind == "antenna") return s;  // devices come from <cell>.cdl
   if (s.kind == "tap" && s.contacts_min < 1) throw std::runtime_error(path + ": a tap needs 'contacts_min'");
   if (s.kind != "fill" && s.kind != "tap") throw std::runtime_error(path + ": unknown kind '" + s.kind + "'");
   return s;
@@ -69,88 +70,99 @@ CellLayout build_fill(const Deck& d, const RowTemplate& T, const CellSpec& s, Mo
   return row_background(s.name, T, m.val(k) * T.site);
 }
 
-std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const std::vector<CellSpec>& specs, Model& m,
-                                   std::vector<TapGeom>& geom) {
+TieVars add_ties(const Deck& d, const RowTemplate& T, Model& m, const Lin& W, const Lin& phase,
+                 const std::string& prefix, int contacts_min, bool row_end) {
   const long a = T.cont, enc = d.len("Cnt.c");
-  const long act_h = 2 * T.tie_hh;
-  const long half_space = (d.len("Act.b") + 1) / 2;  // a neighbouring tap's tie may face this one
+  const long half_space = (d.len("Act.b") + 1) / 2;  // the neighbour's tie may face this one
+  if (T.site - a < d.len("Cnt.b")) throw std::runtime_error("Cnt.b: one Cont per site does not fit the site");
+  Lin zero = m.constant(0);
+  TieVars t;
+  for (int k = 0; k < 2; ++k) {
+    const bool ntap = k == 1;
+    const std::string p = prefix + (ntap ? "ntap" : "ptap");
+    t.x0[k] = m.var(p + "_x0", 0, 100000);
+    t.x1[k] = m.var(p + "_x1", 0, 100000);
+    t.j[k] = m.var(p + "_site0", 0, 1000);
+    t.n[k] = m.var(p + "_n", 1, 1000);
+    // The tie Activ ends at a fixed inset from each cell edge. Ties of the next row share the
+    // rail axis; with every end at such an inset, facing ends either overlap or keep Act.b.
+    long inset = half_space;
+    if (row_end) {  // oxide and well stop at the cell edge at a row end
+      inset = std::max(inset, d.len("TGO.a"));
+      if (ntap) inset = std::max(inset, d.len("NW.e1"));
+    }
+    m.eq(t.x0[k], zero + inset, p + " tie inset (Act.b/2" + std::string(row_end ? ", TGO.a, NW.e1)" : ")"));
+    m.eq(W - t.x1[k], zero + inset, p + " tie inset (Act.b/2" + std::string(row_end ? ", TGO.a, NW.e1)" : ")"));
+    // n contacts, one per site from site j on.
+    Lin c0 = T.site * t.j[k] + phase;
+    Lin cend = c0 + T.site * t.n[k] - (T.site - a);
+    m.ge(c0, t.x0[k] + enc, p + " Cnt.c: Activ enclosure of Cont");
+    m.ge(t.x1[k], cend + enc, p + " Cnt.c: Activ enclosure of Cont");
+    m.ge(c0, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
+    m.ge(W - cend, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
+    const char* lu = ntap ? "LU.d" : "LU.d1";
+    m.le(c0 - t.x0[k], zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
+    m.le(t.x1[k] - cend, zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
+    m.ge(t.x1[k] - t.x0[k], zero + d.len("Act.a"), p + " Act.a: Activ width");
+    m.ge(2 * T.tie_hh * (t.x1[k] - t.x0[k]), zero + d.area("Act.d"), p + " Act.d: Activ area");
+    m.ge(t.n[k], zero + contacts_min, p + " contacts_min");
+  }
+  return t;
+}
+
+void draw_ties(const RowTemplate& T, const Model& m, const TieVars& t, long phase, CellLayout& c) {
+  const long a = T.cont;
+  for (int k = 0; k < 2; ++k) {
+    const long y = k ? T.height : 0;
+    c.add("Activ.drawing", {m.val(t.x0[k]), y - T.tie_hh, m.val(t.x1[k]), y + T.tie_hh});
+    for (long i = 0; i < m.val(t.n[k]); ++i) {
+      const long cx = (m.val(t.j[k]) + i) * T.site + phase;
+      c.add("Cont.drawing", {cx, y - a / 2, cx + a, y - a / 2 + a});
+    }
+  }
+}
+
+std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const std::vector<CellSpec>& specs, Model& m,
+                                   std::vector<TapGeom>& geom, long& phase_out) {
   // Ties sit on the rail axis that two rows share, so the taps of the next row overlap ours.
   // All tie contacts of the library therefore lie on one grid, phase + i * site: any two
   // either coincide or keep Cnt.b. The phase is shared by all taps, hence one model.
-  if (T.site - a < d.len("Cnt.b")) throw std::runtime_error("Cnt.b: one Cont per site does not fit the site");
   Lin phase = m.var("tie_phase", 0, T.site - 1);
   Lin zero = m.constant(0);
-  struct Tie { std::string name; Lin x0, x1, j, n; };
-  struct Tap { Lin k; std::vector<Tie> ties; };
-  std::vector<Tap> taps;
+  std::vector<Lin> ks;
+  std::vector<TieVars> ties;
   for (const auto& s : specs) {
-    Tap tap{m.var(s.name + ".sites", 1, 1000), {}};
-    Lin W = T.site * tap.k;
+    Lin k = m.var(s.name + ".sites", 1, 1000);
+    Lin W = T.site * k;
     // A tap must be clean on its own: oxide, well and implant strips as wide as the rules ask.
     m.ge(W, zero + d.len("TGO.f"), s.name + " TGO.f: ThickGateOx width");
     m.ge(W, zero + d.len("NW.a"), s.name + " NW.a: NWell width");
     m.ge(W, zero + d.len("pSD.a"), s.name + " pSD.a: pSD width");
     m.ge(2 * T.psd_tie * W, zero + d.area("pSD.k"), s.name + " pSD.k: pSD area (tie strip)");
     m.ge((T.psd1 - T.psd0) * W, zero + d.area("pSD.k"), s.name + " pSD.k: pSD area (PMOS strip)");
-    for (const char* t : {"ptap", "ntap"}) {
-      const std::string p = s.name + "." + t;
-      const bool ntap = std::string(t) == "ntap";
-      Tie tie{t, m.var(p + "_x0", 0, 100000), m.var(p + "_x1", 0, 100000), m.var(p + "_site0", 0, 1000),
-              m.var(p + "_n", 1, 1000)};
-      // Insets from the cell sides: oxide and well stop at the cell edge at a row end.
-      for (Lin e : {tie.x0, W - tie.x1}) {
-        m.ge(e, zero + d.len("TGO.a"), p + " TGO.a: ThickGateOx extension over Activ");
-        m.ge(e, zero + half_space, p + " Act.b/2: Activ space to the neighbour");
-        if (ntap) m.ge(e, zero + d.len("NW.e1"), p + " NW.e1: NWell enclosure of the well tie");
-      }
-      // n contacts, one per site from site j on.
-      Lin c0 = T.site * tie.j + phase;
-      Lin cend = c0 + T.site * tie.n - (T.site - a);
-      m.ge(c0, tie.x0 + enc, p + " Cnt.c: Activ enclosure of Cont");
-      m.ge(tie.x1, cend + enc, p + " Cnt.c: Activ enclosure of Cont");
-      m.ge(c0, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
-      m.ge(W - cend, zero + d.len("M1.c1"), p + " M1.c1: rail end cap over Cont");
-      const char* lu = ntap ? "LU.d" : "LU.d1";
-      m.le(c0 - tie.x0, zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
-      m.le(tie.x1 - cend, zero + d.len(lu), p + " " + lu + ": tie Activ extension beyond Cont");
-      m.ge(tie.x1 - tie.x0, zero + d.len("Act.a"), p + " Act.a: Activ width");
-      m.ge(act_h * (tie.x1 - tie.x0), zero + d.area("Act.d"), p + " Act.d: Activ area");
-      m.ge(tie.n, zero + s.contacts_min, s.file + ": contacts_min");
-      tap.ties.push_back(tie);
-    }
-    taps.push_back(tap);
+    ks.push_back(k);
+    ties.push_back(add_ties(d, T, m, W, phase, s.name + ".", s.contacts_min, true));
   }
-  for (size_t i = 0; i < taps.size(); ++i) m.minimize(taps[i].k, specs[i].name + " width in sites");
+  for (size_t i = 0; i < ks.size(); ++i) m.minimize(ks[i], specs[i].name + " width in sites");
   Lin contacts = zero, length = zero, left = phase;
-  for (auto& tap : taps)
-    for (auto& tie : tap.ties) {
-      contacts = contacts + tie.n;
-      length = length + (tie.x1 - tie.x0);
-      left = left + tie.x0 + tie.j;
+  for (auto& t : ties)
+    for (int k = 0; k < 2; ++k) {
+      contacts = contacts + t.n[k];
+      length = length + (t.x1[k] - t.x0[k]);
+      left = left + t.x0[k] + t.j[k];
     }
   m.maximize(contacts, "tie contacts");
   m.maximize(length, "tie Activ length");
   m.minimize(left, "ties left-most (a unique answer)");
   m.solve();
 
+  phase_out = m.val(phase);
   std::vector<CellLayout> out;
   geom.clear();
-  for (size_t i = 0; i < taps.size(); ++i) {
-    CellLayout c = row_background(specs[i].name, T, m.val(T.site * taps[i].k));
-    TapGeom g;
-    for (auto& tie : taps[i].ties) {
-      const bool ptap = tie.name == "ptap";
-      const long y = ptap ? 0 : T.height;
-      const long x0 = m.val(tie.x0), x1 = m.val(tie.x1);
-      c.add("Activ.drawing", {x0, y - T.tie_hh, x1, y + T.tie_hh});
-      for (long n = 0; n < m.val(tie.n); ++n) {
-        const long cx = (m.val(tie.j) + n) * T.site + m.val(phase);
-        c.add("Cont.drawing", {cx, y - a / 2, cx + a, y - a / 2 + a});
-      }
-      (ptap ? g.ptap_x0 : g.ntap_x0) = x0;
-      (ptap ? g.ptap_x1 : g.ntap_x1) = x1;
-    }
-    geom.push_back(g);
+  for (size_t i = 0; i < ks.size(); ++i) {
+    CellLayout c = row_background(specs[i].name, T, m.val(T.site * ks[i]));
+    draw_ties(T, m, ties[i], phase_out, c);
+    geom.push_back({m.val(ties[i].x0[0]), m.val(ties[i].x1[0]), m.val(ties[i].x0[1]), m.val(ties[i].x1[1])});
     out.push_back(c);
   }
   return out;

@@ -1,4 +1,4 @@
-// Cell sources (cells/<name>.cell) and the generators of tap and fill cells.
+// Cell sources (cells/<name>.cell) the generators of tap and fill cells, and the ties every device cell shares.
 #pragma once
 #include <string>
 #include <vector>
@@ -27,9 +27,19 @@ CellLayout build_fill(const Deck& d, const RowTemplate& T, const CellSpec& s, Mo
 struct TapGeom {
   long ptap_x0 = 0, ptap_x1 = 0, ntap_x0 = 0, ntap_x1 = 0;
 };
+// Ties under both rails, as in the tap cells: Activ inset by half the Activ space, contacts on
+// the library grid phase + i * site. Adds variables "<p>.ptap_*", "<p>.ntap_*" to m and returns
+// a function that draws them once m is solved.
+struct TieVars {
+  Lin x0[2], x1[2], j[2], n[2];
+};
+TieVars add_ties(const Deck& d, const RowTemplate& T, Model& m, const Lin& width, const Lin& phase,
+                 const std::string& prefix, int contacts_min, bool row_end);
+void draw_ties(const RowTemplate& T, const Model& m, const TieVars& t, long phase, CellLayout& c);
+
 // All tap cells in one model: they share the phase of the tie-contact grid.
 std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const std::vector<CellSpec>& specs, Model& m,
-                                   std::vector<TapGeom>& geom);
+                                   std::vector<TapGeom>& geom, long& phase);
 
 // Largest tap-to-tap pitch (origin to origin, in sites) that keeps every point of the
 // diffusion strips within LU.a / LU.b of a tie of the same row (Manhattan distance, which is
