@@ -9,10 +9,10 @@ ORTAP   := build/bin/ortap
 KLPY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 NPROC   := $(shell nproc)
 SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp) CMakeLists.txt
-CELLS   := $(wildcard cells/*.cell) cells/row.spec
+CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
 .PHONY: all test rules clean
-all: build/row.json docs/row_template.md
+all: build/row.json docs/row_template.md docs/cells.md
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -29,6 +29,9 @@ build/row.json: $(ORTAP) $(CELLS)
 
 docs/row_template.md: build/row.json
 	cp build/row_template.md $@
+
+docs/cells.md: build/row.json tools/cells_table.py $(wildcard cells/*.cdl)
+	$(PY) tools/cells_table.py build/row.json cells > $@.tmp && mv $@.tmp $@
 
 rules: $(ORTAP)
 	$(ORTAP) rules

@@ -14,6 +14,7 @@
 #include <sstream>
 
 #include "../generate/cells.hpp"
+#include "../generate/antenna.hpp"
 #include "../generate/cdl.hpp"
 #include "../generate/layout.hpp"
 #include "../generate/logic.hpp"
@@ -94,7 +95,8 @@ Library build(const Options& o) {
   // Device cells, from their hand-written CDL beside the cell source.
   for (auto& s : devices) {
     const CdlCell cdl = load_cdl((fs::path(o.cells) / (s.name + ".cdl")).string(), s.name);
-    DeviceCell dc = build_device_cell(L.deck, L.T, L.tie_phase, s, cdl);
+    DeviceCell dc = s.kind == "antenna" ? build_antenna_cell(L.deck, L.T, L.tie_phase, s, cdl)
+                                        : build_device_cell(L.deck, L.T, L.tie_phase, s, cdl);
     L.models.push_back(dc.model);
     L.cells.push_back(dc.layout);
     L.specs.push_back(s);

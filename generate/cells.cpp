@@ -29,6 +29,7 @@ CellSpec load_cell_spec(const std::string& path) {
     if (k == "cell") s.name = v;
     else if (k == "kind") s.kind = v;
     else if (k == "about") s.about = v;
+    else if (k == "kit_ref") s.kit_ref = v;  // the kit's nearest 1.2 V cell, for docs/cells.md
     else if (k == "sites") s.sites = num(v);
     else if (k == "contacts_min") s.contacts_min = num(v);
     else throw err("unknown key '" + k + "'");

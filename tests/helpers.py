@@ -35,3 +35,25 @@ def drc(gds):
     import drc as drc_mod  # checks/drc.py
     _, res = drc_mod.run_one(gds)
     return res["rules"]
+
+
+def klpy(script, *args):
+    """Run one of checks/*.py under KLayout's Python; returns the CompletedProcess."""
+    return subprocess.run([KLPY, str(ROOT / "checks" / script), *map(str, args)], capture_output=True, text=True)
+
+
+def lvs(gds, cdl, cell, run_dir):
+    import lvs as lvs_mod  # checks/lvs.py
+    return lvs_mod.run_one(gds, cdl, cell, run_dir)
+
+
+def ties(gds, tmp):
+    out = Path(tmp) / "ties.json"
+    r = klpy("ties.py", out, gds)
+    assert r.returncode == 0, r.stderr
+    return json.loads(out.read_text())[str(gds)]
+
+
+def has_devices(cell):
+    text = (ROOT / "cells" / f"{cell}.cdl").read_text()
+    return any(l[:1].upper() in ("M", "D") for l in text.splitlines())

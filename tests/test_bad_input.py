@@ -88,3 +88,17 @@ def test_malformed_row_spec(good, tmp_path):
     shutil.copytree(ROOT / "cells", cells)
     shutil.copy(CASES / "row_unknown_key.spec", cells / "row.spec")
     fails_cleanly(*good, "--cells", cells, says=["row.spec:3", "unknown key pin_tracks"])
+
+
+@pytest.mark.parametrize("case,says", [
+    ("hvx_bad_device", ["hvx_bad_device.cdl:4", "unknown device 'sg13_lv_nmos'"]),
+    ("hvx_bad_floating", ["hvx_bad_floating.cdl:5", "gate net 'x' is floating"]),
+    ("hvx_bad_nosupply", ["hvx_bad_nosupply.cdl:2", "has no VSS pin"]),
+    ("hvx_bad_nofit", ["hvx_bad_nofit.cdl:2", "cannot be placed and routed"]),
+])
+def test_malformed_cdl(good, tmp_path, case, says):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    for ext in (".cell", ".cdl"):
+        shutil.copy(CASES / (case + ext), cells / (case + ext))
+    fails_cleanly(*good, "--cells", cells, says=says)

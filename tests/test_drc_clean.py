@@ -25,10 +25,9 @@ def test_drc_clean(case, case_dir):
 
 
 def test_array_spaces_taps_at_the_latchup_pitch(case_dir):
-    """The array is what the DRC case claims: every cell, flipped rows, taps one pitch apart."""
+    """The array is what the DRC case claims: every cell flipped and unflipped, taps one pitch apart."""
     placed = json.loads((case_dir / "hvx_array.json").read_text())
-    assert {p[0] for p in placed} == set(ROW["cells"])
-    assert {p[3] for p in placed} == {True, False}
+    assert {(p[0], p[3]) for p in placed} == {(c, f) for c in ROW["cells"] for f in (True, False)}
     pitch = ROW["tap_pitch_sites"] * ROW["site_um"]
     rows = {}
     for cell, x, y, flip in placed:

@@ -28,3 +28,10 @@ def test_no_rule_value_in_the_sources():
         for i, l in enumerate(f.read_text().splitlines(), 1):
             code = re.sub(r'"(\\.|[^"\\])*"', '""', l.split("//")[0])  # strings may say "3.3 V"
             assert not re.search(r"\b\d+\.\d+\b", code), f"{f.name}:{i}: {l.strip()}"
+
+
+def test_committed_cell_table_is_current():
+    import subprocess, sys
+    r = subprocess.run([sys.executable, str(ROOT / "tools/cells_table.py"), str(ROOT / "build/row.json"),
+                        str(ROOT / "cells")], capture_output=True, text=True, check=True)
+    assert (ROOT / "docs/cells.md").read_text() == r.stdout

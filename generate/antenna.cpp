@@ -1,0 +1,81 @@
+#include "antenna.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace ortap {
+
+DeviceCell build_antenna_cell(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c) {
+  if (!c.mos.empty() || c.diodes.empty() || c.diodes.size() > 2)
+    throw std::runtime_error(c.file + ": an antenna cell holds one dantenna and at most one dpantenna");
+  const long a = T.cont, cb = d.len("Cnt.b"), cc = d.len("Cnt.c"), m1c1 = d.len("M1.c1");
+  const long half_actb = (d.len("Act.b") + 1) / 2;
+  const std::string pin = c.diodes[0].model == "dantenna" ? c.diodes[0].cathode : c.diodes[0].anode;
+  struct Diode { bool p; long w, l; int line; };
+  std::vector<Diode> dio;
+  for (auto& dd : c.diodes) {
+    const std::string where = c.file + ":" + std::to_string(dd.line);
+    const bool p = dd.model == "dpantenna";
+    const std::string net = p ? dd.anode : dd.cathode;
+    if (net != pin) throw std::runtime_error(where + ": both diodes must protect the same pin");
+    auto g = [&](double um) {
+      const double q = um * 1e3 / double(d.grid_nm());
+      if (std::fabs(q - std::lround(q)) > 1e-6) throw std::runtime_error(where + ": size off the grid");
+      return std::lround(q);
+    };
+    const long w = g(dd.w), l = g(dd.l);
+    if (w > (p ? T.p1 - T.p0 : T.n1 - T.n0)) throw std::runtime_error(where + ": diode w exceeds the row's strip");
+    if (w < a + 2 * cc || l < a + 2 * cc) throw std::runtime_error(where + ": diode too small for a contact");
+    dio.push_back({p, w, l, dd.line});
+  }
+  if (!c.is_pin(pin)) throw std::runtime_error(c.file + ": diode net " + pin + " is not a pin");
+
+  Model m(s.name);
+  Lin zero = m.constant(0);
+  Lin k = m.var("sites", 1, 1000), x0 = m.var("x0", 0, 100000);
+  Lin W = T.site * k;
+  long lmax = 0;
+  for (auto& dd : dio) lmax = std::max(lmax, dd.l);
+  m.ge(x0, zero + half_actb, "Act.b/2: Activ to the cell edge");
+  m.ge(W - x0, zero + (lmax + half_actb), "Act.b/2: Activ to the cell edge");
+  TieVars ties = add_ties(d, T, m, W, zero + phase, "", 1, false);
+  m.minimize(k, "width in sites");
+  m.maximize(ties.n[0] + ties.n[1], "tie contacts");
+  m.minimize(x0, "left-most (a unique answer)");
+  m.solve();
+
+  DeviceCell out;
+  CellLayout& L = out.layout;
+  L = row_background(s.name, T, m.val(W));
+  draw_ties(T, m, ties, phase, L);
+  const long xl = m.val(x0);
+  long bar_lo = T.height, bar_hi = 0, bar_x = xl + lmax / 2;
+  for (auto& dd : dio) {
+    // Activ hugs the gap side of its strip, as the transistors do.
+    const long y0 = dd.p ? T.p0 : T.n1 - dd.w, y1 = y0 + dd.w;
+    const long xr = xl + dd.l;
+    L.add("Activ.drawing", {xl, y0, xr, y1});
+    L.add("Recog.diode", {xl, y0, xr, y1});
+    const long nx = (dd.l - 2 * cc + cb) / (a + cb), ny = (dd.w - 2 * cc + cb) / (a + cb);
+    const long cx0 = xl + (dd.l - (nx * (a + cb) - cb)) / 2, cy0 = y0 + (dd.w - (ny * (a + cb) - cb)) / 2;
+    for (long i = 0; i < nx; ++i)
+      for (long j = 0; j < ny; ++j)
+        L.add("Cont.drawing", {cx0 + i * (a + cb), cy0 + j * (a + cb), cx0 + i * (a + cb) + a, cy0 + j * (a + cb) + a});
+    const Rect r{cx0 - m1c1, cy0 - m1c1, cx0 + nx * (a + cb) - cb + m1c1, cy0 + ny * (a + cb) - cb + m1c1};
+    L.add("Metal1.drawing", r);
+    L.add("Metal1.pin", r);
+    bar_lo = std::min(bar_lo, r.y0);
+    bar_hi = std::max(bar_hi, r.y1);
+  }
+  // A bar from the diode(s) into the gap: the pin reaches the routing tracks there.
+  bar_hi = std::max(bar_hi, (T.n1 + T.p0) / 2 + T.m1_width);
+  const Rect bar{bar_x - T.m1_width / 2, bar_lo, bar_x - T.m1_width / 2 + T.m1_width, bar_hi};
+  L.add("Metal1.drawing", bar);
+  L.add("Metal1.pin", bar);
+  L.labels.push_back({pin, "Metal1.text", bar_x, (bar_lo + bar_hi) / 2});
+  out.model = m;
+  out.islands = int(dio.size());
+  return out;
+}
+
+}  // namespace ortap

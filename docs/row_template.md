@@ -36,6 +36,23 @@ Lengths in um. y = 0 is the VSS rail axis, y = height the VDD rail axis.
 | hvx_fill_8 | fill | 3.840 | 8 |
 | hvx_tapnp | tap | 1.920 | 4 |
 | hvx_tapw | tap | 3.360 | 7 |
+| hvx_antn | antenna | 1.440 | 3 |
+| hvx_antnp | antenna | 1.440 | 3 |
+| hvx_aoi21_1 | device | 3.360 | 7 |
+| hvx_buf_1 | device | 2.400 | 5 |
+| hvx_buf_2 | device | 3.360 | 7 |
+| hvx_decap_16 | device | 7.680 | 16 |
+| hvx_decap_32 | device | 15.360 | 32 |
+| hvx_decap_4 | device | 1.920 | 4 |
+| hvx_decap_8 | device | 3.840 | 8 |
+| hvx_inv_1 | device | 1.440 | 3 |
+| hvx_inv_2 | device | 2.400 | 5 |
+| hvx_inv_4 | device | 3.840 | 8 |
+| hvx_nand2_1 | device | 2.400 | 5 |
+| hvx_nor2_1 | device | 2.400 | 5 |
+| hvx_spare_a | device | 7.680 | 16 |
+| hvx_tiehi | device | 1.440 | 3 |
+| hvx_tielo | device | 1.440 | 3 |
 
 ## Rules used
 
@@ -67,13 +84,20 @@ pSD.d1        0.0300    rule_decks/sg13g2_tech_default.json:101 (json), rule_dec
 NW.a          0.6200    rule_decks/sg13g2_tech_default.json:4 (json), rule_decks/sg13g2_maximal.drc:2024 (maximal)
 NW.e1         0.6200    rule_decks/sg13g2_tech_default.json:13 (json), rule_decks/sg13g2_maximal.drc:2042 (maximal)
 TGO.a         0.2700    rule_decks/sg13g2_tech_default.json:62 (json), rule_decks/sg13g2_maximal.drc:2099 (maximal)
-Cnt.b         0.1800    rule_decks/sg13g2_tech_default.json:130 (json), rule_decks/feol/5_14_cont.drc:40 (deck)
 TGO.f         0.8600    rule_decks/sg13g2_tech_default.json:67 (json), rule_decks/feol/5_7_thickgateox.drc:30 (deck)
 pSD.k         0.2500    rule_decks/sg13g2_tech_default.json:111 (json), rule_decks/sg13g2_maximal.drc:2203 (maximal)
+Cnt.b         0.1800    rule_decks/sg13g2_tech_default.json:130 (json), rule_decks/feol/5_14_cont.drc:40 (deck)
 M1.c1         0.0500    rule_decks/sg13g2_tech_default.json:204 (json), rule_decks/sg13g2_maximal.drc:2322 (maximal)
 LU.d1         6.0000    rule_decks/sg13g2_maximal.drc:2867 (maximal)
 Act.d         0.1220    rule_decks/sg13g2_tech_default.json:40 (json), rule_decks/sg13g2_maximal.drc:2077 (maximal)
 LU.d          6.0000    rule_decks/sg13g2_tech_default.json:200 (json), rule_decks/sg13g2_maximal.drc:2861 (maximal)
+Gat.a3        0.4500    rule_decks/sg13g2_tech_default.json:71 (json), rule_decks/sg13g2_maximal.drc:2116 (maximal)
+Gat.a4        0.4000    rule_decks/sg13g2_tech_default.json:72 (json), rule_decks/sg13g2_maximal.drc:2120 (maximal)
+Cnt.f         0.1100    rule_decks/sg13g2_tech_default.json:138 (json), rule_decks/sg13g2_maximal.drc:2263 (maximal)
+M1.d          0.0900    rule_decks/sg13g2_tech_default.json:205 (json), rule_decks/sg13g2_maximal.drc:2325 (maximal)
+Act.c         0.2300    rule_decks/sg13g2_tech_default.json:39 (json), rule_decks/sg13g2_maximal.drc:2074 (maximal)
+Gat.b1        0.2500    rule_decks/sg13g2_tech_default.json:74 (json), rule_decks/sg13g2_maximal.drc:2123 (maximal)
+Gat.b         0.1800    rule_decks/sg13g2_tech_default.json:73 (json), rule_decks/feol/5_8_gatpoly.drc:37 (deck)
 LU.b          20.000    rule_decks/sg13g2_tech_default.json:198 (json), rule_decks/feol/7_2_latchup.drc:31 (deck)
 LU.a          20.000    rule_decks/sg13g2_tech_default.json:197 (json), rule_decks/sg13g2_maximal.drc:2840 (maximal)
 ```
