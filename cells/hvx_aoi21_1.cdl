@@ -1,5 +1,5 @@
 * hvx_aoi21_1: Y = !((A1 & A2) | B).
-.SUBCKT hvx_aoi21_1 A1 A2 B Y VDD VSS
+.SUBCKT hvx_aoi21_1 Y A1 A2 B VDD VSS
 *.PININFO A1:I A2:I B:I Y:O VDD:B VSS:B
 MN0 Y A1 n1 VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MN1 n1 A2 VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1

@@ -1,5 +1,5 @@
 * hvx_buf_2: X = A, output stage in two fingers.
-.SUBCKT hvx_buf_2 A X VDD VSS
+.SUBCKT hvx_buf_2 X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 MN0 n1 A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MP0 n1 A VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1

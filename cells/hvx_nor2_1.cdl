@@ -1,5 +1,5 @@
 * hvx_nor2_1: Y = !(A | B).
-.SUBCKT hvx_nor2_1 A B Y VDD VSS
+.SUBCKT hvx_nor2_1 Y A B VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MN1 Y B VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1

@@ -1,6 +1,6 @@
 // Antenna-diode cells from hand CDL: dantenna (N+ Activ in the substrate) and dpantenna (P+
 // Activ in the NWell) under the kit's Recog.diode marker, one contact array each, joined by a
-// Metal1 bar through the gap to pin A; ties under the rails as in every device cell.
+// Metal1 bar through the gap to the pin (DIODE); ties under the rails as in every device cell.
 #pragma once
 #include "cdl.hpp"
 #include "cells.hpp"
