@@ -37,23 +37,57 @@ neighbouring rows either share a contact or keep Cnt.b. Rows start and end with 
 repeat `hvx_tapnp` every 77 sites (36.96 µm), the largest pitch that keeps every diffusion point
 within LU.a/LU.b (20 µm, Manhattan) of a tie.
 
-| cell | what | width |
+Every device cell carries its own substrate tie under VSS and well tie under VDD (Activ
+from edge to edge less half the Activ space, contacts on the library tie grid), so a cell's
+bulk reaches its rails on its own; tap cells end rows (NWell and ThickGateOx enclosures) and
+keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.2 V cells.
+
+| cell | what | sites |
 |---|---|---|
-| `hvx_tapnp` | substrate tie under VSS, well tie under VDD | 4 sites |
-| `hvx_tapw` | the same with ≥ 4 contacts per tie (low tie resistance) | 7 sites |
-| `hvx_fill_1/2/4/8/16` | row background only | 1–16 sites |
+| `hvx_tapnp`, `hvx_tapw` | substrate tie under VSS, well tie under VDD (tapw: ≥ 4 contacts per tie) | 4, 7 |
+| `hvx_fill_1/2/4/8/16` | row background only | 1–16 |
+| `hvx_inv_1/2/4`, `hvx_buf_1/2` | NMOS 0.60 µm, PMOS 1.20 µm per finger, L = 0.45 µm | 3, 5, 8; 5, 7 |
+| `hvx_nand2_1`, `hvx_nor2_1`, `hvx_aoi21_1` | same device sizes | 5, 5, 7 |
+| `hvx_tiehi`, `hvx_tielo` | diode-connected MOS holds the output device on; no gate on the pin | 3, 3 |
+| `hvx_antn`, `hvx_antnp` | dantenna (+ dpantenna) under Recog.diode on pin DIODE | 3, 3 |
+| `hvx_decap_4/8/16/32` | NMOS gate on VDD, PMOS gate on VSS, split gate columns | 4, 8, 16, 32 |
+| `hvx_spare_a` | INV, NAND2, AOI21 with every input on its own tie-low; outputs Y1, Y2, Y3 | 16 |
+
+## How a device cell is made (`generate/`)
+
+1. `cdl.cpp` reads the hand CDL (`cells/<cell>.cdl`): `sg13_hv_nmos/pmos`, `dantenna`,
+   `dpantenna`; unknown devices, floating gates, missing supplies are errors with file:line.
+2. `euler.cpp` splits devices into fingers and searches gate orders in which the N and the P
+   fingers each form trails through their diffusion graphs (fewest diffusion breaks); N and P
+   fingers of one gate net pair within one channel-connected group when they can, so a spare
+   cell keeps its gates apart.
+3. `logic.cpp` builds, for each ordering, one integer model: column positions (contact,
+   gate and break spacing rules), contact counts, the height of each net's Metal1 trunk in
+   the gap (0/1 variables stack trunks whose spans meet), straps that must clear other nets'
+   straps, split gate columns (decaps), neighbouring fingers of one gate joined by a poly bar
+   in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
+   exported for CP-SAT.
 
 ## Checks (`make test`)
 
 - the kit's `run_drc.py --no_density` (maximal deck: thick-oxide and latch-up rules on), errors
-  counted from the `.lyrdb`: every tap alone, every fill between two taps, and a 6-row array
-  (odd rows flipped) of every cell with taps at the latch-up pitch — all zero;
+  counted from the `.lyrdb`: every tap alone, every other cell between two taps, and an array
+  of rows (odd rows flipped) in which every cell sits flipped and unflipped, with taps at the
+  latch-up pitch — all zero;
 - a rule lowered with `--set` (Cnt.c from the json; TGO.a and NW.e1 hard-coded in the maximal
   deck) makes the kit's unchanged deck report that very rule;
 - z3 and CP-SAT reach the same optimum on every model; a planted disagreement fails;
 - bad input (deck file missing, rule absent, off-grid or conflicting value, malformed cell
   source or row spec, unknown override) exits non-zero with file and line, and leaves the good
   views of an earlier run byte for byte;
+- the kit's LVS (`run_lvs.py`, status read from its log) matches every device cell against its
+  hand CDL; an extraction (KLayout LayoutToNetlist, `checks/ties.py`) shows every tie reaching
+  its rail;
+- planted faults on copies, each caught by LVS or the tie check: `hvx_tielo`'s gate contact
+  removed, `hvx_buf_2`'s inner node cut, `hvx_tapnp`'s only well-tie contact removed, `hvx_aoi21_1`'s
+  A1 and B labels swapped (`checks/damage.py`);
+- bad CDL (unknown device, floating gate, missing VSS, a cell that cannot be placed) is an error
+  naming the file and line;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current.
