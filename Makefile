@@ -12,7 +12,7 @@ SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp)
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
 .PHONY: all test rules clean
-all: build/row.json docs/row_template.md docs/cells.md
+all: build/row.json docs/row_template.md docs/cells.md lib/hvx.lef lib/hvx_tech.lef
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -26,6 +26,9 @@ $(ORTAP): $(SRC) $(VENV)/.done
 # One run writes every cell's GDS, the solver models and the row description.
 build/row.json: $(ORTAP) $(CELLS)
 	$(ORTAP) build --cells cells --out build
+
+lib/%.lef: build/row.json
+	mkdir -p lib && cp build/lef/$*.lef $@
 
 docs/row_template.md: build/row.json
 	cp build/row_template.md $@

@@ -97,6 +97,7 @@ Library build(const Options& o) {
     const CdlCell cdl = load_cdl((fs::path(o.cells) / (s.name + ".cdl")).string(), s.name);
     DeviceCell dc = s.kind == "antenna" ? build_antenna_cell(L.deck, L.T, L.tie_phase, s, cdl)
                                         : build_device_cell(L.deck, L.T, L.tie_phase, s, cdl);
+    if (!s.lef_class.empty()) dc.layout.lef_class = s.lef_class;
     L.models.push_back(dc.model);
     L.cells.push_back(dc.layout);
     L.specs.push_back(s);
@@ -225,6 +226,9 @@ int main(int argc, char** argv) {
         write_gds((out / "gds" / (c.name + ".gds")).string(), c.name, {c}, L.layers, L.deck.grid_nm());
       }
       write_gds((out / "gds" / "hvx.gds").string(), "hvx", L.cells, L.layers, L.deck.grid_nm());
+      fs::create_directories(out / "lef");
+      write_lef((out / "lef" / "hvx.lef").string(), L.cells, "hvxSite", L.deck.grid_nm());
+      write_site_lef((out / "lef" / "hvx_tech.lef").string(), "hvxSite", L.T.site, L.T.height, L.deck.grid_nm());
       write_file(out / "row.json", row_json(L));
       write_file(out / "row_template.md", template_md(L));
     } else {

@@ -48,6 +48,8 @@ DeviceCell build_antenna_cell(const Deck& d, const RowTemplate& T, long phase, c
   CellLayout& L = out.layout;
   L = row_background(s.name, T, m.val(W));
   draw_ties(T, m, ties, phase, L);
+  L.lef_class = "CORE ANTENNACELL";
+  L.pins[pin] = {"INPUT", "SIGNAL", 0, 0};
   const long xl = m.val(x0);
   long bar_lo = T.height, bar_hi = 0, bar_x = xl + lmax / 2;
   for (auto& dd : dio) {
@@ -62,16 +64,15 @@ DeviceCell build_antenna_cell(const Deck& d, const RowTemplate& T, long phase, c
       for (long j = 0; j < ny; ++j)
         L.add("Cont.drawing", {cx0 + i * (a + cb), cy0 + j * (a + cb), cx0 + i * (a + cb) + a, cy0 + j * (a + cb) + a});
     const Rect r{cx0 - m1c1, cy0 - m1c1, cx0 + nx * (a + cb) - cb + m1c1, cy0 + ny * (a + cb) - cb + m1c1};
-    L.add("Metal1.drawing", r);
-    L.add("Metal1.pin", r);
+    L.add_metal1(pin, r, true);
+    L.pins[pin].diff_area += dd.l * dd.w;
     bar_lo = std::min(bar_lo, r.y0);
     bar_hi = std::max(bar_hi, r.y1);
   }
   // A bar from the diode(s) into the gap: the pin reaches the routing tracks there.
   bar_hi = std::max(bar_hi, (T.n1 + T.p0) / 2 + T.m1_width);
   const Rect bar{bar_x - T.m1_width / 2, bar_lo, bar_x - T.m1_width / 2 + T.m1_width, bar_hi};
-  L.add("Metal1.drawing", bar);
-  L.add("Metal1.pin", bar);
+  L.add_metal1(pin, bar, true);
   L.labels.push_back({pin, "Metal1.text", bar_x, (bar_lo + bar_hi) / 2});
   out.model = m;
   out.islands = int(dio.size());

@@ -58,6 +58,15 @@ CdlCell load_cdl(const std::string& path, const std::string& expect) {
     std::istringstream ss(l);
     std::vector<std::string> t;
     for (std::string w; ss >> w;) t.push_back(w);
+    if (!t.empty() && upper(t[0]) == "*.PININFO") {  // pin directions, as the kit writes them
+      for (size_t i = 1; i < t.size(); ++i) {
+        auto col = t[i].rfind(':');
+        if (col == std::string::npos || col + 2 != t[i].size() || std::string("IOB").find(t[i][col + 1]) == std::string::npos)
+          throw std::runtime_error(where + ": *.PININFO entry '" + t[i] + "' is not PIN:I|O|B");
+        c.pininfo[t[i].substr(0, col)] = t[i][col + 1];
+      }
+      continue;
+    }
     if (t.empty() || t[0][0] == '*') continue;
     const std::string k = upper(t[0]);
     if (k == ".SUBCKT") {
@@ -116,6 +125,8 @@ CdlCell load_cdl(const std::string& path, const std::string& expect) {
   }
   if (!done) throw std::runtime_error(path + ": no complete .SUBCKT ... .ENDS");
   const std::string at = path + ":" + std::to_string(c.line);
+  for (auto& p : c.pins)
+    if (!c.pininfo.count(p)) throw std::runtime_error(at + ": pin " + p + " has no *.PININFO direction");
   for (const char* sup : {"VDD", "VSS"})
     if (!c.is_pin(sup)) throw std::runtime_error(at + ": " + c.name + " has no " + sup + " pin");
   // Every MOS: bulk on its rail; every gate driven (a pin or some device's source/drain).

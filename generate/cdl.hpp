@@ -1,6 +1,7 @@
 // Hand-written CDL of one cell: the schematic that LVS compares against. Parsed, never derived
 // from the layout. Errors name the file and line.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,7 @@ struct CdlDiode {
 struct CdlCell {
   std::string name, file;
   std::vector<std::string> pins;
+  std::map<std::string, char> pininfo;  // *.PININFO: I, O or B per pin
   std::vector<CdlMos> mos;
   std::vector<CdlDiode> diodes;
   int line = 0;

@@ -29,7 +29,8 @@ CellSpec load_cell_spec(const std::string& path) {
     if (k == "cell") s.name = v;
     else if (k == "kind") s.kind = v;
     else if (k == "about") s.about = v;
-    else if (k == "kit_ref") s.kit_ref = v;  // the kit's nearest 1.2 V cell, for docs/cells.md
+    else if (k == "kit_ref") s.kit_ref = v;
+    else if (k == "lef_class") s.lef_class = v;  // e.g. "CORE TIEHIGH"; the kind gives the default  // the kit's nearest 1.2 V cell, for docs/cells.md
     else if (k == "sites") s.sites = num(v);
     else if (k == "contacts_min") s.contacts_min = num(v);
     else throw err("unknown key '" + k + "'");
@@ -54,10 +55,9 @@ CellLayout row_background(const std::string& name, const RowTemplate& T, long w)
   c.add("pSD.drawing", {0, -T.psd_tie, w, T.psd_tie});
   c.add("pSD.drawing", {0, T.psd0, w, T.psd1});
   for (auto [net, y] : {std::pair<const char*, long>{"VSS", 0}, {"VDD", H}}) {
-    Rect r{0, y - T.rail_hw, w, y + T.rail_hw};
-    c.add("Metal1.drawing", r);
-    c.add("Metal1.pin", r);
+    c.add_metal1(net, {0, y - T.rail_hw, w, y + T.rail_hw}, true);
     c.labels.push_back({net, "Metal1.text", w / 2, y});
+    c.pins[net] = {"INOUT", std::string(net) == "VDD" ? "POWER" : "GROUND", 0, 0};
   }
   return c;
 }
@@ -68,7 +68,9 @@ CellLayout build_fill(const Deck& d, const RowTemplate& T, const CellSpec& s, Mo
   m.minimize(k, "width in sites");
   m.solve();
   (void)d;
-  return row_background(s.name, T, m.val(k) * T.site);
+  CellLayout c = row_background(s.name, T, m.val(k) * T.site);
+  c.lef_class = "CORE SPACER";
+  return c;
 }
 
 TieVars add_ties(const Deck& d, const RowTemplate& T, Model& m, const Lin& W, const Lin& phase,
@@ -162,6 +164,7 @@ std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const st
   geom.clear();
   for (size_t i = 0; i < ks.size(); ++i) {
     CellLayout c = row_background(specs[i].name, T, m.val(T.site * ks[i]));
+    c.lef_class = "CORE WELLTAP";
     draw_ties(T, m, ties[i], phase_out, c);
     geom.push_back({m.val(ties[i].x0[0]), m.val(ties[i].x1[0]), m.val(ties[i].x0[1]), m.val(ties[i].x1[1])});
     out.push_back(c);

@@ -11,7 +11,7 @@
 namespace ortap {
 
 struct CellSpec {
-  std::string name, kind, file, about, kit_ref;
+  std::string name, kind, file, about, kit_ref, lef_class;
   int sites = 0;         // fill: width in sites
   int contacts_min = 0;  // tap: Cont per tie at least
 };

@@ -381,10 +381,15 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   CellLayout L = row_background(s.name, T, m.val(W));
   draw_ties(T, m, ties, phase, L);
   auto xv = [&](int i) { return m.val(x[i]); };
-  auto add_m1 = [&](const std::string& net, const Rect& r) {
-    L.add("Metal1.drawing", r);
-    if (c.is_pin(net) && !is_rail(net)) L.add("Metal1.pin", r);
-  };
+  auto add_m1 = [&](const std::string& net, const Rect& r) { L.add_metal1(net, r, c.is_pin(net) && !is_rail(net)); };
+  for (auto& p : c.pins)
+    if (!is_rail(p)) {
+      const char io = c.pininfo.at(p);
+      L.pins[p] = {io == 'I' ? "INPUT" : io == 'O' ? "OUTPUT" : "INOUT", "SIGNAL", 0, 0};
+    }
+  for (int side = 0; side < 2; ++side)  // antenna gate area: every finger's W x L on its gate net
+    for (auto& fg : f[side])
+      if (L.pins.count(fg.gate)) L.pins[fg.gate].gate_area += fg.w * fg.l;
   std::map<std::string, std::pair<long, long>> label_at;
   for (int i = 0; i < S; ++i) {
     const Slot& sx = sl[i];
@@ -430,6 +435,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
                           ? xv(i + 1) - f[side][sl[i + 1].fing[side]].l / 2
                           : xv(i) - a / 2 + a + cc;
       L.add("Activ.drawing", {xl, act_lo(i, side), xr, act_hi(i, side)});
+      if (L.pins.count(sx.node[side])) L.pins[sx.node[side]].diff_area += (xr - xl) * (act_hi(i, side) - act_lo(i, side));
       if (!sx.contact[side]) continue;
       Lin lo, hi;
       cont_span(i, side, lo, hi);

@@ -1,0 +1,1 @@
+"""Ortap characterisation: ngspice benches -> measurements -> Liberty and datasheets."""

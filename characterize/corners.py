@@ -1,0 +1,36 @@
+"""The one place that names corners: model section, supply, temperature, Liberty file name."""
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str       # short name used on the command line and in results.json
+    mos: str        # section of cornerMOShv.lib / cornerMOSlv.lib
+    dio: str        # section of cornerDIO.lib
+    vdd: float      # V
+    temp: float     # degC
+
+    @property
+    def lib_name(self):
+        v = f"{self.vdd:.2f}".replace(".", "p")
+        t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"hvx_{self.name}_{v}V_{t}C"
+
+    @property
+    def lib_file(self):
+        return f"{self.lib_name}.lib"
+
+
+# Our 3.3 V thick-oxide library.
+CORNERS = {c.name: c for c in (
+    Corner("typ", "mos_tt", "dio_tt", 3.3, 25),
+    Corner("slow", "mos_ss", "dio_ss", 3.0, 125),
+    Corner("fast", "mos_ff", "dio_ff", 3.6, -40),
+    Corner("hot", "mos_tt", "dio_tt", 3.3, 125),
+)}
+
+# The kit's 1.2 V thin-oxide cells, measured the same way for the datasheet comparison.
+KIT_LV = {c.name: c for c in (
+    Corner("typ", "mos_tt", "dio_tt", 1.2, 25),
+    Corner("hot", "mos_tt", "dio_tt", 1.2, 125),
+)}

@@ -1,0 +1,88 @@
+"""Parallel ngspice runner: one directory per bench, optional cache, strict parsing."""
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharError(RuntimeError):
+    pass
+
+
+class Job:
+    def __init__(self, label, corner, netlist_text, text, names, dirname):
+        self.label, self.corner, self.netlist_text = label, corner, netlist_text
+        self.text, self.names, self.dirname = text, names, dirname
+        self.result = None
+
+    def key(self):
+        h = hashlib.sha256()
+        for part in (repr(self.corner), self.netlist_text, self.text):
+            h.update(part.encode())
+            h.update(b"\0")
+        return h.hexdigest()
+
+
+def parse(stdout, names):
+    """{name: float} for every expected name; missing or failed ones are reported by name."""
+    vals = {}
+    for m in re.finditer(rf"^\s*(m_\w+)\s*=\s*({NUM})", stdout, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    missing = [n for n in names if n not in vals]
+    return vals, missing
+
+
+def run_one(job, workdir, cache):
+    cpath = Path(workdir) / "cache" / f"{job.key()}.json"
+    if cache and cpath.exists():
+        job.result = json.loads(cpath.read_text())
+        return job
+    d = Path(workdir) / "runs" / job.dirname
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    shutil.copy(SPICEINIT, d / ".spiceinit")   # loads the PSP OSDI models; read from the kit
+    (d / "bench.sp").write_text(job.text)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, env=env, capture_output=True,
+                       text=True, timeout=600)
+    log = r.stdout + r.stderr
+    (d / "bench.log").write_text(log)
+    errs = [ln for ln in log.splitlines()
+            if re.search(r"\berror\b|timestep too small|singular matrix|no convergence|failed", ln, re.I)]
+    vals, missing = parse(r.stdout, job.names)
+    if r.returncode or errs or missing:
+        raise CharError(f"{job.label}: ngspice rc={r.returncode}; missing {missing}; "
+                        f"{'; '.join(errs[:3])} (see {d / 'bench.log'})")
+    job.result = vals
+    if cache:
+        cpath.parent.mkdir(parents=True, exist_ok=True)
+        cpath.write_text(json.dumps(vals))
+    return job
+
+
+def run_all(jobs, workdir, cache=True, workers=None):
+    """Run every job (threads each waiting on one ngspice process). All failures are collected
+    and raised together so one run names every bad cell/arc/corner."""
+    workers = workers or os.cpu_count()
+    errors = []
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = [ex.submit(run_one, j, workdir, cache) for j in jobs]
+        for f in futs:
+            try:
+                f.result()
+            except CharError as e:
+                errors.append(str(e))
+            except Exception as e:  # noqa: BLE001 - report timeouts and OS errors by bench too
+                errors.append(repr(e))
+    if errors:
+        raise CharError(f"{len(errors)} bench(es) failed:\n" + "\n".join(errors))
+    return jobs
