@@ -12,7 +12,7 @@ SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp)
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
 .PHONY: all test rules clean
-all: build/row.json docs/row_template.md docs/cells.md lib/hvx.lef lib/hvx_tech.lef
+all: build/row.json docs/row_template.md docs/cells.md lib/hvx.lef lib/hvx_tech.lef build/pex/.done
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -36,11 +36,21 @@ docs/row_template.md: build/row.json
 docs/cells.md: build/row.json tools/cells_table.py $(wildcard cells/*.cdl)
 	$(PY) tools/cells_table.py build/row.json cells > $@.tmp && mv $@.tmp $@
 
+# Extraction with klayout-pex in its own Python 3.12 venv (Magic where kpex fails).
+build/kpex-venv/.done: characterize/install_kpex.sh
+	characterize/install_kpex.sh
+	touch $@
+
+build/pex/.done: build/kpex-venv/.done build/row.json characterize/extract.py $(wildcard cells/*.cdl)
+	$(PYTHON3) characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex
+	touch $@
+
 rules: $(ORTAP)
 	$(ORTAP) rules
 
 test: all
 	KLPY=$(KLPY) $(PY) -m pytest -n $(NPROC) -q tests
+	@$(PY) checks/print_damage_table.py build/damage
 
 clean:
 	rm -rf build

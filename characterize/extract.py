@@ -231,7 +231,7 @@ def write_atomic(path, text):
 def extract_one(cell, gds_dir, cdl_dir, out, version, tools):
     t0 = time.monotonic()
     gds, cdl = (gds_dir / f"{cell}.gds").resolve(), (cdl_dir / f"{cell}.cdl").resolve()
-    run = out / f"{cell}.run"
+    run = (out / f"{cell}.run").resolve()
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
     errors, meta = [], {}

@@ -1,6 +1,8 @@
 """Make a damaged copy of a cell's GDS, for the planted-fault tests (KLayout's Python).
 
-  python checks/damage.py KIND IN.gds OUT.gds [ARGS]
+  python checks/damage.py KIND IN.gds OUT.gds [ARGS] [--cell NAME]
+
+With --cell, the damage is done to that cell of a library GDS (other cells stay as they are).
 
 KIND:
   drop_gate_contact      remove the gate contact (Cont on GatPoly) nearest the cell's left edge
@@ -8,6 +10,9 @@ KIND:
                          contact (the node between two stages), so the node is cut
   drop_tie_contact       remove the contacts of the tie with the fewest (its only contact)
   swap_pins A B          exchange the Metal1 labels of pins A and B
+  cut_space RULE_UM      bring the two closest separate Metal1 shapes to RULE_UM - 5 nm apart
+  drop_only_contact      remove the contact of a node that has only one: a source/drain region,
+                         else a gate, else a tie
 Prints what it removed; exits 1 when there was nothing to damage.
 """
 import sys
@@ -99,13 +104,74 @@ def swap_pins(top, ly, args):
     return done if len(done) == 2 else []
 
 
+def cut_space(top, ly, args):
+    rule = round(float(args[0]) / ly.dbu)
+    target = rule - round(0.005 / ly.dbu)
+    m1 = layer(ly, "Metal1.drawing")
+    metal = db.Region(top.shapes(m1)).merged()
+    pairs = sorted(metal.space_check(round(10 / ly.dbu)).each(), key=lambda ep: ep.distance())
+    if not pairs:
+        return []
+    ep = pairs[0]
+    e1, e2 = ep.first, ep.second
+    # Grow the first shape toward the second over their common projection.
+    if e1.dx() == 0:  # vertical edges: grow in x
+        lo, hi = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)), min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+        grow = abs(e2.p1.x - e1.p1.x) - target
+        x = e1.p1.x
+        box = db.Box(x, lo, x + grow, hi) if e2.p1.x > x else db.Box(x - grow, lo, x, hi)
+    else:
+        lo, hi = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x)), min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+        grow = abs(e2.p1.y - e1.p1.y) - target
+        y = e1.p1.y
+        box = db.Box(lo, y, hi, y + grow) if e2.p1.y > y else db.Box(lo, y - grow, hi, y)
+    if grow <= 0 or hi <= lo:
+        return []
+    top.shapes(m1).insert(box)
+    return [f"Metal1 {ep.distance() * ly.dbu:.3f} -> {target * ly.dbu:.3f} um at {box}"]
+
+
+def drop_only_contact(top, ly, args):
+    cl = layer(ly, "Cont.drawing")
+    conts = [(s, db.Region(s.polygon)) for s in shapes_on(top, ly, "Cont.drawing")]
+    act = db.Region(top.shapes(layer(ly, "Activ.drawing")))
+    poly = db.Region(top.shapes(layer(ly, "GatPoly.drawing"))).merged()
+    sd = (act - poly).merged()
+    box = top.dbbox_per_layer(layer(ly, "prBoundary.drawing"))
+    rail_y = (round(box.bottom / ly.dbu), round(box.top / ly.dbu))
+    candidates = {"sd": [], "gate": [], "tie": []}
+    for region_set, kind in ((sd, "sd"), (poly, "gate")):
+        for p in region_set.each():
+            inside = [s for s, r in conts if not db.Region(p).interacting(r).is_empty()
+                      and (kind != "gate" or act.interacting(r).is_empty())]
+            if len(inside) != 1:
+                continue
+            b = p.bbox()
+            tie = kind == "sd" and any(b.bottom < y < b.top for y in rail_y)
+            candidates["tie" if tie else kind].append(inside[0])
+    for kind in ("sd", "gate", "tie"):
+        if candidates[kind]:
+            victim = sorted(candidates[kind], key=lambda s: (s.bbox().left, s.bbox().bottom))[0]
+            where = victim.bbox()
+            top.shapes(cl).erase(victim)
+            return [f"{kind} contact at {where}"]
+    return []
+
+
 def main():
     kind, src, dst, args = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
+    cell = None
+    if "--cell" in args:
+        i = args.index("--cell")
+        cell, args = args[i + 1], args[:i] + args[i + 2:]
     ly = db.Layout()
     ly.read(src)
-    top = ly.top_cell()
+    top = ly.cell(cell) if cell else ly.top_cell()
+    if top is None:
+        sys.exit(f"damage.py: no cell {cell} in {src}")
     removed = {"drop_gate_contact": drop_gate_contact, "cut_inner_node": cut_inner_node,
-               "drop_tie_contact": drop_tie_contact, "swap_pins": swap_pins}[kind](top, ly, args)
+               "drop_tie_contact": drop_tie_contact, "swap_pins": swap_pins, "cut_space": cut_space,
+               "drop_only_contact": drop_only_contact}[kind](top, ly, args)
     if not removed:
         sys.exit(f"damage.py: nothing to damage ({kind}) in {src}")
     ly.write(dst)
