@@ -49,7 +49,7 @@ rules: $(ORTAP)
 	$(ORTAP) rules
 
 test: all
-	KLPY=$(KLPY) $(PY) -m pytest -n $(NPROC) -q tests
+	KLPY=$(KLPY) $(PY) checks/ci_steps.py
 	@$(PY) checks/print_damage_table.py build/damage
 
 clean:

@@ -13,7 +13,7 @@ namespace {
 
 std::string um(long v, long g) {
   std::ostringstream o;
-  o << std::fixed << std::setprecision(3) << double(v * g) / 1000.0;
+  o << std::fixed << std::setprecision(3) << double(v * g) / 1e3;
   std::string s = o.str();
   while (s.back() == '0') s.pop_back();  // 0.480 -> 0.48, 1.000 -> 1
   if (s.back() == '.') s.pop_back();

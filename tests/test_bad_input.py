@@ -91,8 +91,9 @@ def test_malformed_row_spec(good, tmp_path):
 
 
 @pytest.mark.parametrize("case,says", [
-    ("hvx_bad_device", ["hvx_bad_device.cdl:4", "unknown device 'sg13_lv_nmos'"]),
-    ("hvx_bad_floating", ["hvx_bad_floating.cdl:5", "gate net 'x' is floating"]),
+    ("hvx_bad_device", ["hvx_bad_device.cdl:5", "unknown device 'sg13_lv_nmos'"]),
+    ("hvx_bad_floating", ["hvx_bad_floating.cdl:6", "gate net 'x' is floating"]),
+    ("hvx_bad_nopininfo", ["hvx_bad_nopininfo.cdl:2", "pin Y has no *.PININFO direction"]),
     ("hvx_bad_nosupply", ["hvx_bad_nosupply.cdl:2", "has no VSS pin"]),
     ("hvx_bad_nofit", ["hvx_bad_nofit.cdl:2", "cannot be placed and routed"]),
 ])

@@ -1,0 +1,69 @@
+"""`make test`: every test file, grouped into the steps of the flow, each step run by pytest
+over nproc workers; prints each step's wall time and, last, one closing line with the totals.
+A test file that no step names runs in the step 'other', so nothing is skipped by omission.
+
+  python checks/ci_steps.py [STEP ...]
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STEPS = [  # (step, what it checks, test files)
+    ("rules+solver", "deck parsing, z3 = CP-SAT, bad input, docs current",
+     ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py"]),
+    ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py"]),
+    ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),
+    ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
+    ("extraction", "klayout-pex netlists", ["test_extract.py"]),
+    ("characterisation", "Liberty, re-simulation, Verilog against ngspice", ["test_char.py", "test_verilog_dc.py"]),
+    ("damage", "damaged copies caught", ["test_damage.py"]),
+    ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
+]
+
+
+def main(only):
+    tests = ROOT / "tests"
+    named = {f for _, _, fs in STEPS for f in fs}
+    other = sorted(p.name for p in tests.glob("test_*.py") if p.name not in named)
+    steps = STEPS + ([("other", "tests not in a step", other)] if other else [])
+    py = sys.executable
+    n = str(os.cpu_count() or 1)
+    rows, passed, failed = [], 0, 0
+    for name, what, files in steps:
+        if only and name not in only:
+            continue
+        files = [str(tests / f) for f in files if (tests / f).exists()]
+        if not files:
+            continue
+        print(f"\n=== step {name}: {what}", flush=True)
+        t0 = time.time()
+        # Stream pytest's output (progress for long steps) and keep it to read its summary.
+        proc = subprocess.Popen([py, "-m", "pytest", "-n", n, "-q", "-p", "no:cacheprovider", *files], cwd=ROOT,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        tail = []
+        for line in proc.stdout:
+            sys.stdout.write(line)
+            sys.stdout.flush()
+            tail = (tail + [line])[-5:]
+        rc = proc.wait()
+        dt = time.time() - t0
+        summary = "".join(tail)
+        count = lambda word: sum(int(x) for x in re.findall(rf"(\d+) {word}", summary))
+        p, f = count("passed"), count("failed") + count("errors?")
+        if rc and not f:
+            f = 1  # pytest failed without a count (collection error, crash): still a failure
+        passed, failed = passed + p, failed + f
+        rows.append((name, dt, p, f))
+    print(f"\n{'step':<18}{'wall s':>8}{'passed':>8}{'failed':>8}")
+    for name, dt, p, f in rows:
+        print(f"{name:<18}{dt:>8.1f}{p:>8}{f:>8}")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(set(sys.argv[1:])))

@@ -1,0 +1,6 @@
+* Pin Y has no direction in *.PININFO (the .SUBCKT is on line 2).
+.SUBCKT hvx_bad_nopininfo A Y VDD VSS
+*.PININFO A:I VDD:B VSS:B
+MP0 Y A VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
+MN0 Y A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
+.ENDS
