@@ -118,3 +118,16 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current.
+
+## Measured (this machine: 8 cores; commands as written)
+
+| what | command | figure |
+|---|---|---|
+| whole CI on a clean clone (venvs, C++ build, every cell, kpex install and extraction, all tests) | `bash .ci/run` | 5 min 26 s wall (2026-12-16, with other jobs running) |
+| solve and write every cell | `build/bin/ortap build` | under 1 s |
+| kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
+| kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
+| klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 19.8 s |
+| damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
+
+`make test` prints each step's wall time at its end (`checks/ci_steps.py`).
