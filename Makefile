@@ -11,8 +11,10 @@ NPROC   := $(shell nproc)
 SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp) CMakeLists.txt
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
-.PHONY: all test rules clean
-all: build/row.json docs/row_template.md docs/cells.md lib/hvx.lef lib/hvx_tech.lef build/pex/.done
+.PHONY: all test rules clean update bench
+# Everything is built under build/; the committed copies in lib/ and docs/ are compared with it
+# by `make test` and refreshed only by `make update`.
+all: build/row.json build/docs/cells.md build/pex/.done build/lib/.done build/docs/datasheets/.done
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON3) -m venv $(VENV)
@@ -27,13 +29,8 @@ $(ORTAP): $(SRC) $(VENV)/.done
 build/row.json: $(ORTAP) $(CELLS)
 	$(ORTAP) build --cells cells --out build
 
-lib/%.lef: build/row.json
-	mkdir -p lib && cp build/lef/$*.lef $@
-
-docs/row_template.md: build/row.json
-	cp build/row_template.md $@
-
-docs/cells.md: build/row.json tools/cells_table.py $(wildcard cells/*.cdl)
+build/docs/cells.md: build/row.json tools/cells_table.py $(wildcard cells/*.cdl)
+	mkdir -p build/docs
 	$(PY) tools/cells_table.py build/row.json cells > $@.tmp && mv $@.tmp $@
 
 # Extraction with klayout-pex in its own Python 3.12 venv (Magic where kpex fails).
@@ -44,6 +41,30 @@ build/kpex-venv/.done: characterize/install_kpex.sh
 build/pex/.done: build/kpex-venv/.done build/row.json characterize/extract.py $(wildcard cells/*.cdl)
 	$(PYTHON3) characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex
 	touch $@
+
+# Characterisation: ngspice on the extracted netlists, four corners, Liberty and datasheets.
+CHAR_SRC := $(wildcard characterize/*.py)
+build/lib/.done: build/pex/.done $(CHAR_SRC) $(wildcard cells/*.cdl)
+	$(PY) characterize/char.py --out build/lib
+	touch $@
+
+build/docs/datasheets/.done: build/lib/.done
+	$(PY) characterize/datasheets.py --results build/char/results.json --out build/docs/datasheets
+	touch $@
+
+# Refresh the committed views from build/ (then commit them).
+update: all
+	cp build/lef/hvx.lef build/lef/hvx_tech.lef lib/
+	cp build/lib/*.lib lib/
+	cp build/row_template.md docs/row_template.md
+	cp build/docs/cells.md docs/cells.md
+	mkdir -p docs/datasheets && cp build/docs/datasheets/*.md docs/datasheets/
+
+# Time characterising the whole library at all corners from nothing (no cache).
+bench: build/pex/.done
+	rm -rf build/char/bench
+	/usr/bin/time -f "characterisation, all cells, all corners: %e s wall" \
+	  $(PY) characterize/char.py --out build/char/bench/lib --work build/char/bench --no-cache
 
 rules: $(ORTAP)
 	$(ORTAP) rules

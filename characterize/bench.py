@@ -30,7 +30,9 @@ def header(title, corner, netlist_text, family="hv"):
     s = [f"* {title}", f".lib {MODEL_DIR / lib} {corner.mos}"]
     if re.search(r"\bd(p)?antenna\b", netlist_text):
         s.append(f".lib {MODEL_DIR / 'cornerDIO.lib'} {corner.dio}")
-    s += [f".temp {corner.temp:g}", ".options savecurrents=0", spice_netlist(netlist_text),
+    # Gear, not trapezoidal: trap rings on the sub-fs RC of extracted netlists (0.7 ohm x
+    # 0.01 fF) and took minutes per bench; gear takes seconds and delays agree within 0.1 %.
+    s += [f".temp {corner.temp:g}", ".options method=gear", spice_netlist(netlist_text),
           f"Vvdd vdd 0 {corner.vdd:g}", "Vvss vss 0 0"]
     return s
 
@@ -51,12 +53,14 @@ def arc_timing(cell, ports, netlist_text, corner, inp, out, side, sense, slew, l
     are held at `side`; `out` drives `load` pF. Returns (text, names, windows)."""
     v = corner.vdd
     ramp = slew / (V_SLEW_HI - V_SLEW_LO)            # 0-100 % ramp time, ns
-    # Long enough for the slowest cell at the biggest load to settle; checked by m_vend*.
-    hold = 2 * ramp + 8 + 300 * load
+    # Long enough for the slowest cell at the biggest load to settle (~3 output transitions
+    # after the input ramp ends); m_vend* check it, so a too short hold is an error, not a value.
+    hold = 2 * ramp + 1.5 + 80 * load
     t1 = 0.5
     t2 = t1 + ramp + hold
     tend = t2 + ramp + hold
-    tmax = min(ramp / 25, 0.02)
+    # Step cap: 10 points on the fastest ramp; PWL corners are breakpoints anyway.
+    tmax = min(ramp / 10, 0.02)
     nodes = _pin_nodes(ports)
     s = header(f"{cell} {inp}->{out} slew={slew} load={load} {corner.name}", corner, netlist_text, family)
     s.append(dut(cell, ports, nodes))
@@ -80,8 +84,9 @@ def arc_timing(cell, ports, netlist_text, corner, inp, out, side, sense, slew, l
         f".meas tran m_q2 INTEG i(Vvdd) FROM={t2:.6g}n TO={tend:.6g}n",
         f".meas tran m_qin1 INTEG i(Vin) FROM={t1:.6g}n TO={t2:.6g}n",
         f".meas tran m_qin2 INTEG i(Vin) FROM={t2:.6g}n TO={tend:.6g}n",
-        f".meas tran m_vend1 FIND v({o}) AT={t2:.6g}n",
-        f".meas tran m_vend2 FIND v({o}) AT={tend:.6g}n",
+        # Just inside each window (AT = tstop itself can fall outside the last step by round-off).
+        f".meas tran m_vend1 FIND v({o}) AT={t2 - 0.01:.6g}n",
+        f".meas tran m_vend2 FIND v({o}) AT={tend - 0.01:.6g}n",
         ".end",
     ]
     names = ["m_d1", "m_d2", "m_tr", "m_tf", "m_q1", "m_q2", "m_qin1", "m_qin2", "m_vend1", "m_vend2"]
@@ -112,20 +117,15 @@ def dc_state(cell, ports, netlist_text, corner, state, outputs, family="hv", ac_
     return "\n".join(s + ctl) + "\n", names
 
 
-def pin_charge(cell, ports, netlist_text, corner, pin, slew, family="hv"):
-    """Charge into `pin` for a 0->VDD and a VDD->0 ramp (pins with no output, e.g. DIODE)."""
+def pin_ac(cell, ports, netlist_text, corner, pin, frac, freq, family="hv"):
+    """Small-signal capacitance of `pin` biased at frac*VDD (for pins with no output, e.g. DIODE).
+    A transient ramp straight into the kit's diode subcircuits stalls ngspice 45 at femtosecond
+    steps, so the charge is integrated from C(V) at a few bias points instead (Simpson)."""
     v = corner.vdd
-    ramp = slew / (V_SLEW_HI - V_SLEW_LO)
-    hold = 2 * ramp + 5
-    t1, t2 = 0.5, 0.5 + ramp + hold
-    tend = t2 + ramp + hold
-    tmax = min(ramp / 25, 0.02)
     nodes = _pin_nodes(ports)
-    s = header(f"{cell} pin {pin} {corner.name}", corner, netlist_text, family)
+    s = header(f"{cell} pin {pin} ac at {frac:g}*VDD {corner.name}", corner, netlist_text, family)
     s.append(dut(cell, ports, nodes))
-    s.append(f"Vin {nodes[pin.upper()]} 0 PWL(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {v:g} "
-             f"{t2:.6g}n {v:g} {t2 + ramp:.6g}n 0)")
-    s.append(f".tran {tmax:.6g}n {tend:.6g}n 0 {tmax:.6g}n")
-    s += [f".meas tran m_qin1 INTEG i(Vin) FROM={t1:.6g}n TO={t1 + ramp:.6g}n",
-          f".meas tran m_qin2 INTEG i(Vin) FROM={t2:.6g}n TO={t2 + ramp:.6g}n", ".end"]
-    return "\n".join(s) + "\n", ["m_qin1", "m_qin2"]
+    s.append(f"Vin {nodes[pin.upper()]} 0 DC {frac * v:g} AC 1")
+    s += [".control", "op", f"ac lin 1 {freq:g} {freq:g}", "let m_iac_im = imag(i(vin))",
+          "print m_iac_im", ".endc", ".end"]
+    return "\n".join(s) + "\n", ["m_iac_im"]

@@ -5,10 +5,11 @@ import math
 from .cells import evaluate, when
 from .runner import CharError
 
-# Table axes (ns, pF). 3.3 V thick-oxide cells with L = 0.45 um have input pins of ~2-6 fF and
-# drive ~5-10x weaker than the kit's 1.2 V cells: 1 fF is an unloaded output, 100 fF is a fanout
-# of ~20-30 or a long route; 0.05 ns is about the sharpest edge an hvx_inv_4 makes, 3 ns about
-# the slowest edge an hvx_*_1 makes at 100 fF at the slow corner (checked against the tables).
+# Table axes (ns, pF). The x1 cells' input pins measure ~4.5-5 fF (inv_4: ~19 fF), so 1 fF is
+# an unloaded output, 4-12 fF a fanout of 1-2, 100 fF a fanout of ~20 or a long route. Slews:
+# 0.05 ns is about what an hvx_inv_1 gives into one x1 input at typ; 3 ns covers the slowest
+# output edge in the tables (hvx_aoi21_1 rising into 100 fF at the slow corner, ~3.06 ns), so
+# every output transition a table produces can be looked up as an input transition.
 SLEWS = [0.05, 0.15, 0.45, 1.2, 3.0]
 LOADS = [0.001, 0.004, 0.012, 0.035, 0.1]
 # Table point whose input charge gives the pin capacitance: a mid-table slew, the smallest load
@@ -45,7 +46,8 @@ def arc_point(m, sense, vdd, load, label):
 
 
 def leakage(m, state, vdd, outputs, functions, label):
-    """Static power (pW) delivered by all sources; checks the outputs against the function."""
+    """Static power (pW) delivered by all sources, and the simulator's resolution for it (pW).
+    Checks the outputs against the function."""
     for o in outputs:
         v = m[f"m_v_{o.lower()}"]
         want = evaluate(functions[o], state) * vdd
@@ -53,9 +55,23 @@ def leakage(m, state, vdd, outputs, functions, label):
             raise CharError(f"{label}: output {o}={v:.4g} V in state {when(state) or '-'}, "
                             f"function {functions[o]} says {want:g} V")
     p = -vdd * m["m_ivdd"]
+    residual = m["m_ivdd"] + m["m_ivss"]
     for pin, val in state.items():
         p += -(val * vdd) * m[f"m_iin_{pin.lower()}"]
-    return p * 1e12
+        residual += m[f"m_iin_{pin.lower()}"]
+    # The source currents must sum to zero (KCL); what is left over is round-off, and a power
+    # no larger than twice that times VDD cannot be told from zero. Cells with no DC path in the
+    # models (decaps, unloaded ties) land there; they are reported as 0 and flagged.
+    res = max(2 * abs(residual) * vdd, 1e-16 * vdd) * 1e12
+    return p * 1e12, res
+
+
+SIMPSON = (0.0, 0.5, 1.0)   # bias points (fractions of VDD) for charge from C(V)
+
+
+def simpson(cs):
+    """Q/VDD = (1/VDD) * integral of C dV over 0..VDD, from C at 0, VDD/2, VDD."""
+    return (cs[0] + 4 * cs[1] + cs[2]) / 6
 
 
 def ac_cap(m, freq):

@@ -10,6 +10,7 @@ from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+TIMEOUT_S = 300   # the slowest bench takes a few seconds; a stalled transient is an error
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -40,8 +41,8 @@ def parse(stdout, names):
     return vals, missing
 
 
-def run_one(job, workdir, cache):
-    cpath = Path(workdir) / "cache" / f"{job.key()}.json"
+def run_one(job, workdir, cache, cache_dir=None):
+    cpath = Path(cache_dir or Path(workdir) / "cache") / f"{job.key()}.json"
     if cache and cpath.exists():
         job.result = json.loads(cpath.read_text())
         return job
@@ -52,8 +53,11 @@ def run_one(job, workdir, cache):
     shutil.copy(SPICEINIT, d / ".spiceinit")   # loads the PSP OSDI models; read from the kit
     (d / "bench.sp").write_text(job.text)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, env=env, capture_output=True,
-                       text=True, timeout=600)
+    try:
+        r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, env=env, capture_output=True,
+                           text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{job.label}: ngspice did not finish in {TIMEOUT_S} s ({d})") from None
     log = r.stdout + r.stderr
     (d / "bench.log").write_text(log)
     errs = [ln for ln in log.splitlines()
@@ -69,13 +73,13 @@ def run_one(job, workdir, cache):
     return job
 
 
-def run_all(jobs, workdir, cache=True, workers=None):
+def run_all(jobs, workdir, cache=True, workers=None, cache_dir=None):
     """Run every job (threads each waiting on one ngspice process). All failures are collected
     and raised together so one run names every bad cell/arc/corner."""
     workers = workers or os.cpu_count()
     errors = []
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(run_one, j, workdir, cache) for j in jobs]
+        futs = [ex.submit(run_one, j, workdir, cache, cache_dir) for j in jobs]
         for f in futs:
             try:
                 f.result()

@@ -22,7 +22,7 @@ BARE = {c.name: c for c in C.load_cells(source="cdl", names=[n for n in ROW["cel
 LOGIC = sorted(n for n, c in ALL.items() if c.role in ("logic", "tie"))
 
 
-def verilog_truth(cell):
+def verilog_truth(cell, work):
     """{state bits: {output: 0/1}} from Icarus running lib/hvx.v."""
     ins, outs = cell.inputs, cell.outputs
     decl = "".join(f"reg {p};\n" for p in ins) + "".join(f"wire {p};\n" for p in outs)
@@ -34,8 +34,6 @@ def verilog_truth(cell):
     tb = f"module tb;\n{decl}{cell.name} dut({conn});\ninitial begin\n" + "\n".join(body) + "\nend\nendmodule\n"
     fmt = " ".join(f"{p}=%b" for p in outs)
     tb = tb.replace('"S %s", ' + ", ".join(f'"{p}=%b"' for p in outs) + ", ", f'"S {fmt}", ')
-    work = ROOT / "build/dc" / cell.name
-    work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(tb)
     subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp"), str(ROOT / "lib/hvx.v"), str(work / "tb.v")],
                    check=True, capture_output=True, text=True)
@@ -58,10 +56,10 @@ def simulate(cell, corner, states, extra=None):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("name", LOGIC)
-def test_spice_matches_verilog(name, corner):
+def test_spice_matches_verilog(name, corner, tmp_path):
     cell, cn = ALL[name], CORNERS[corner]
     assert cell.netlist_source == "pex", f"{name}: no extracted netlist"
-    want = verilog_truth(cell)
+    want = verilog_truth(cell, tmp_path)
     got = simulate(cell, cn, cell.states())
     for st, w, g in zip(cell.states(), want, got):
         for o in cell.outputs:
