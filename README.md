@@ -6,8 +6,11 @@ our own (`hvxSite`), solved with z3 under rule values parsed from the kit's KLay
 
 ## Set-up on a fresh machine
 
-    make        # venv (z3-solver, ortools, pytest), C++ core, every cell and view under build/
+    make        # venvs, C++ core, every cell, extraction, characterisation: all under build/
     make test   # every check (CI runs this through .ci/run)
+
+`make` writes only under `build/`; the committed views (`lib/`, `docs/`) are compared with it by
+`make test` and refreshed by `make update`. `make bench` times characterisation from nothing.
 
 Needs what the `chip` machine has: `$PDK_ROOT` with `ihp-sg13g2`, g++ 12, cmake, Boost headers,
 Python 3.11 as `python3`, KLayout with its Python at `$PYTHON_EXE` (for the kit's `run_drc.py`).
@@ -87,6 +90,22 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
   (`build/pex/<cell>.json` says which tool ran). kpex's own LVS reports the multi-finger cells as
   mismatched (its deck does not combine fingers); the kit's LVS passes them.
 
+- `lib/hvx_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C,hot_3p30V_125C}.lib`: our own ngspice
+  runs (`characterize/`, corners named once in `corners.py`: `cornerMOShv.lib` mos_tt/ss/ff) on
+  the extracted netlists: 5 × 5 NLDM delay and transition tables (input transition 0.05–3 ns,
+  load 1–100 fF), input capacitance, internal energy, leakage per input state with `when` and
+  `cell_leakage_power`. Every input and supply of every bench is driven; a bench that fails,
+  stalls or misses a measurement is an error naming cell, arc and corner. Cache keyed by
+  corner, netlist text and bench text. Gear integration (the default rang on the extracted RC).
+- `docs/datasheets/<cell>.md`: function, pins, size, standby leakage per input state at 25 °C and
+  125 °C, a delay excerpt; decaps with fF/µm² and leakage per fF beside the kit's 1.2 V
+  `sg13g2_decap_4/_8` and `sg13g2_tiehi/_tielo` simulated the same way on the kit's netlists
+  (and the kit's own Liberty figure), all from the runs that made the Liberty.
+
+Known limits of the Liberty: one side state per arc (no `when`/`sdf_cond` variants), no
+passive input power, ties without `driver_type`. Leakage below the round-off floor of a DC run
+(decaps, ties and the spare at 25 °C) is written as 0 with that floor in a comment.
+
 ## Checks (`make test`)
 
 - the kit's `run_drc.py --no_density` (maximal deck: thick-oxide and latch-up rules on), errors
@@ -115,6 +134,14 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
   `make test` ends with the table (measured: spacing 24/24 by DRC, only contact 16/16,
   swapped inputs 5/5, inner node 5/5 by LVS or the tie check, LEF pin moved 27/27 by the
   LEF-against-layout check);
+- OpenSTA reads every Liberty without a warning; every cell, pin, arc (four tables) and input
+  state is there; one arc per logic cell re-simulated with a bench written in the test lies
+  within 10 % of its typ table (measured: within 5 %); a copy with that point halved fails;
+  `lib/` equals a regeneration;
+- ngspice on every extracted netlist matches the Verilog model (Icarus) in every input state at
+  typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
+  within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
+  forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current.
@@ -128,6 +155,7 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
 | kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 19.8 s |
+| characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 262 s wall (with other jobs running) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`).
