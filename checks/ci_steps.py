@@ -19,7 +19,8 @@ STEPS = [  # (step, what it checks, test files)
     ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),
     ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
     ("extraction", "klayout-pex netlists", ["test_extract.py"]),
-    ("characterisation", "Liberty, re-simulation, Verilog against ngspice", ["test_char.py", "test_verilog_dc.py"]),
+    ("characterisation", "Liberty, re-simulation, Verilog against ngspice, STA on a path",
+     ["test_char.py", "test_verilog_dc.py", "test_sta_path.py"]),
     ("damage", "damaged copies caught", ["test_damage.py"]),
     ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
 ]

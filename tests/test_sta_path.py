@@ -1,0 +1,51 @@
+"""OpenSTA times a small path of our cells (buf -> nand2 -> aoi21 -> inv) from our Liberty at
+every corner, with the kit's tech LEF and our LEF read by OpenROAD: no warning, a finite slack."""
+import os
+import re
+import subprocess
+
+import pytest
+
+from helpers import ROOT
+
+sys_path = ROOT
+NETLIST = """module path (in1, in2, in3, out);
+  input in1, in2, in3; output out;
+  wire a, b, c;
+  hvx_buf_1 u1 (.X(a), .A(in1));
+  hvx_nand2_1 u2 (.Y(b), .A(a), .B(in2));
+  hvx_aoi21_1 u3 (.Y(c), .A1(b), .A2(in3), .B(in1));
+  hvx_inv_2 u4 (.Y(out), .A(c));
+endmodule
+"""
+LIBS = sorted((ROOT / "lib").glob("hvx_*.lib"))
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+
+
+@pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.stem)
+def test_small_path_timed(lib, tmp_path):
+    (tmp_path / "path.v").write_text(NETLIST)
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(f"""read_lef {TECH}
+read_lef {ROOT}/lib/hvx_tech.lef
+read_lef {ROOT}/lib/hvx.lef
+read_liberty {lib}
+read_verilog {tmp_path}/path.v
+link_design path
+create_clock -name vclk -period 20
+set_input_delay 1 -clock vclk [all_inputs]
+set_output_delay 1 -clock vclk [all_outputs]
+set_load 0.01 [all_outputs]
+set_input_transition 0.2 [all_inputs]
+report_checks -path_delay max -fields {{slew cap}} -digits 3
+report_worst_slack -max -digits 3
+exit
+""")
+    r = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log
+    assert not re.search(r"\[(WARNING|ERROR)|Warning|Error", log), log
+    for u in ("u1", "u2", "u3", "u4"):
+        assert re.search(rf"\b{u}/", log), f"{u} not on the reported path:\n{log}"
+    slack = float(re.search(r"worst slack (?:max )?([-0-9.]+)", log).group(1))
+    assert -20 < slack < 20, log
