@@ -37,6 +37,17 @@ double to_um(const std::string& v, const std::string& where) {
   throw std::runtime_error(where + ": unknown unit '" + std::string(m[2]) + "' in '" + v + "'");
 }
 
+// name=value parameters from token `from` on, keys upper-cased.
+std::map<std::string, std::string> params(const std::vector<std::string>& t, size_t from, const std::string& where) {
+  std::map<std::string, std::string> out;
+  for (size_t i = from; i < t.size(); ++i) {
+    auto eq = t[i].find('=');
+    if (eq == std::string::npos) throw std::runtime_error(where + ": expected name=value, got '" + t[i] + "'");
+    out[upper(t[i].substr(0, eq))] = t[i].substr(eq + 1);
+  }
+  return out;
+}
+
 }  // namespace
 
 CdlCell load_cdl(const std::string& path, const std::string& expect) {
@@ -89,10 +100,7 @@ CdlCell load_cdl(const std::string& path, const std::string& expect) {
       if (m.model == "sg13_hv_pmos") m.pmos = true;
       else if (m.model != "sg13_hv_nmos")
         throw std::runtime_error(where + ": unknown device '" + m.model + "' (this library uses sg13_hv_nmos/pmos)");
-      for (size_t i = 6; i < t.size(); ++i) {
-        auto eq = t[i].find('=');
-        if (eq == std::string::npos) throw std::runtime_error(where + ": expected name=value, got '" + t[i] + "'");
-        const std::string key = upper(t[i].substr(0, eq)), val = t[i].substr(eq + 1);
+      for (auto& [key, val] : params(t, 6, where)) {
         if (key == "W") m.w = to_um(val, where);
         else if (key == "L") m.l = to_um(val, where);
         else if (key == "NG") m.ng = std::stoi(val);
@@ -107,10 +115,7 @@ CdlCell load_cdl(const std::string& path, const std::string& expect) {
       CdlDiode dd{t[0], t[1], t[2], t[3], 0, 0, ln};
       if (dd.model != "dantenna" && dd.model != "dpantenna")
         throw std::runtime_error(where + ": unknown device '" + dd.model + "' (dantenna or dpantenna)");
-      for (size_t i = 4; i < t.size(); ++i) {
-        auto eq = t[i].find('=');
-        if (eq == std::string::npos) throw std::runtime_error(where + ": expected name=value, got '" + t[i] + "'");
-        const std::string key = upper(t[i].substr(0, eq)), val = t[i].substr(eq + 1);
+      for (auto& [key, val] : params(t, 4, where)) {
         if (key == "W") dd.w = to_um(val, where);
         else if (key == "L") dd.l = to_um(val, where);
         else if (key == "M" && val == "1") {
