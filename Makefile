@@ -73,5 +73,8 @@ test: all
 	KLPY=$(KLPY) $(PY) checks/ci_steps.py
 	@$(PY) checks/print_damage_table.py build/damage
 
+# The OpenROAD block (flow/): make flow, make flow-signoff.
+include flow/flow.mk
+
 clean:
 	rm -rf build

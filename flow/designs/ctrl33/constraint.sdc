@@ -1,0 +1,11 @@
+# ctrl33 is combinational: a virtual clock times input-to-output paths.
+set clk_period 4.0
+create_clock -name vclk -period $clk_period
+set_input_delay  [expr {0.2 * $clk_period}] -clock vclk [all_inputs]
+set_output_delay [expr {0.2 * $clk_period}] -clock vclk [all_outputs]
+set_driving_cell -lib_cell hvx_buf_1 -pin X [all_inputs]
+# Off-block loads (long 3.3 V control lines) and a slew limit: the output buffers
+# must be upsized (hvx_buf_2). Heavier loads or tighter slews make the resizer abort
+# (RSZ-2008 "wire step options empty"); no setting tried made it choose hvx_inv_4.
+set_load 0.06 [all_outputs]
+set_max_transition 0.4 [current_design]

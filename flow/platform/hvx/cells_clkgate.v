@@ -1,0 +1,7 @@
+// hvx has no clock gate: OPENROAD_CLKGATE is a wire.
+module OPENROAD_CLKGATE (CK, E, GCK);
+  input CK;
+  input E;
+  output GCK;
+  assign GCK = CK;
+endmodule
