@@ -146,6 +146,27 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current.
 
+## The block (`flow/`, `make flow`, `make flow-signoff`)
+
+`flow/platform/hvx/` is an ORFS platform used through `PLATFORM_DIR`: the kit's tech LEF, RC
+set-up, `.lyt`/`.lyp`/`.map` by path from `$FLOW_HOME/platforms/ihp-sg13g2`; our LEF, Liberty
+(typ, slow, fast), GDS, SITE `hvxSite`, tracks (Metal1 0.42, Metal2 0.48), PDN (Metal1
+followpins at our rail width, TopMetal straps), `tapcell.tcl` (hvx_tapnp as tap and endcap at
+the latch-up pitch read from `build/row.json`, and a check of every row's tap gaps), fills only
+in FILL_CELLS, decaps by their own hook after detailed placement, empty latch/clock-gate maps,
+VDD 3.3 V. `flow/designs/ctrl33/` is a combinational 3.3 V block (4-to-16 decoder with enable,
+8-bit comparator, 16-bit parity, a constant that needs ties) on a 4 ns virtual clock; a
+floorplan hook spreads four `hvx_spare_a` (each with an `hvx_tapw`) and puts `hvx_antnp` on `en`.
+
+Measured (`make flow-signoff`, 8 cores): ORFS 52 s from Verilog to merged GDS; the kit's
+`run_drc.py --no_density --antenna` 18 s, 0 violations; the kit's LVS (`--run_mode=deep`,
+against `write_cdl -include_fillers` with our hand CDL) 5 s, PASS; OpenSTA worst setup slack
++0.358 ns at typ and -0.726 ns at slow (the flow optimises at typ only: a real slow-corner
+violation at 4 ns, left as found). Instances: 1 to 86 of every cell except two open findings,
+recorded as strict xfails in `tests/test_flow.py`: `hvx_antn` (the antenna budget tool that
+inserts it is not written yet) and `hvx_inv_4` (the resizer never picks it: its tables stop at
+100 fF like the drive-1 cells', and heavier loads crash repair_design with RSZ-2008).
+
 ## Measured (this machine: 8 cores; commands as written)
 
 | what | command | figure |
