@@ -218,21 +218,14 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
       ds.owner[side] = e;
       el[e].cover(i);
     }
-  // A net with a single strap and no gate needs no trunk: its strap is its pin.
-  std::vector<bool> trunk(el.size());
-  for (size_t e = 0; e < el.size(); ++e) {
-    int straps = 0;
-    for (int i = el[e].lo; i <= el[e].hi; ++i)
-      for (int side = 0; side < 2; ++side) straps += !sl[i].gate && sl[i].owner[side] == int(e);
-    trunk[e] = el[e].pads || straps > 1 || true;  // a lone strap still needs M1.d: see below
-    (void)straps;
-  }
+  // Every element gets a trunk height, even a lone strap (its pin): its length then answers M1.d.
+  const std::vector<bool> trunk(el.size(), true);
 
   Model m(s.name);
   Lin zero = m.constant(0);
   Lin k = m.var("sites", 1, 1000);
   Lin W = T.site * k;
-  std::vector<Lin> x(S), nc_n(S), nc_p(S);
+  std::vector<Lin> x(S);
   for (int i = 0; i < S; ++i) x[i] = m.var("x" + std::to_string(i), 0, BIG);
   std::vector<Lin> ncont[2] = {std::vector<Lin>(S), std::vector<Lin>(S)};
   // Contacts per strap: stacked along the Activ height.
@@ -465,7 +458,6 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   }
   for (auto& [net, at] : label_at)
     if (c.is_pin(net) && !is_rail(net)) L.labels.push_back({net, "Metal1.text", at.first, at.second});
-  (void)nc_n; (void)nc_p;
   return {L, m, m.objective_values()};
 }
 
