@@ -171,12 +171,28 @@ inserts it is not written yet) and `hvx_inv_4` (the resizer never picks it: its 
 
 | what | command | figure |
 |---|---|---|
-| whole CI on a clean clone (venvs, C++ build, every cell, kpex install and extraction, all tests) | `bash .ci/run` | 5 min 26 s wall (2026-12-16, with other jobs running) |
+| whole CI on a clean clone (venvs, C++ build, cells, kpex, characterisation from nothing, block flow, 272 tests) | `bash .ci/run` | 27 min 9 s wall, 182 min CPU (2026-12-16, 8 cores, other jobs running); characterisation is 20 min of it |
 | solve and write every cell | `build/bin/ortap build` | under 1 s |
 | kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 19.8 s |
-| characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 262 s wall (with other jobs running) |
+| characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 262 s wall when first measured; 1193 s in the last clean CI run (9541 s of ngspice CPU) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
-`make test` prints each step's wall time at its end (`checks/ci_steps.py`).
+`make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone run:
+
+| step | what it checks | wall s | tests |
+|---|---|---|---|
+| rules+solver | deck parsing, z3 = CP-SAT, bad input, GDS, docs current | 73.7 | 23 |
+| drc | kit DRC on every cell and the array; lowered rules caught | 96.0 | 29 |
+| lvs | kit LVS per cell, ties reach rails, planted faults | 17.5 | 46 |
+| views | LEF read by OpenROAD and against layout, XOR with the kit | 8.3 | 8 |
+| extraction | klayout-pex netlists against the CDL, one simulated | 2.0 | 71 |
+| characterisation | Liberty read by OpenSTA, complete, re-simulated; Verilog against ngspice; DC bounds; STA on a path | 13.2 | 65 |
+| damage | damaged copies caught (table printed at the end) | 77.0 | 4 |
+| flow | block: every cell used, kit DRC with antenna, LVS, STA typ and slow | 81.1 | 26 (+2 xfail) |
+
+Open problem: the characterisation benches cost about 7 s of CPU each (1380 benches), so on a
+2-core machine `make` alone would take over an hour; the transient step cap (0.02 ns over the
+whole window, `characterize/bench.py`) is the first thing to relax, checked by the
+re-simulation test.
