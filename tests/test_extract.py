@@ -33,16 +33,10 @@ def pex():
 
 
 def lines(text):
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:]
-        else:
-            out.append(s)
-    return out
+    """Logical netlist lines (continuations joined): the extractor's own reader."""
+    sys.path.insert(0, str(ROOT / "characterize"))
+    from extract import logical_lines
+    return logical_lines(text)
 
 
 def subckt(text, cell):

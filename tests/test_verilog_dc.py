@@ -120,7 +120,6 @@ def test_antenna_diode_reverse_leakage(name):
 def test_tap_and_fill_supply_current(name):
     """Bound: a tap or fill draws under 1 pA from VDD at 3.3 V (it holds no device; its well and
     substrate ties sit on their own rails)."""
-    ALL[name] = BARE[name]
     r = custom_op(BARE[name], CORNERS["typ"], [], ["m_i = i(vvdd)"], "supply")
     assert abs(r["m_i"]) < 1e-12, f"{name}: I(VDD) = {r['m_i']:.3e} A"
 
