@@ -78,7 +78,7 @@ $(FLOW_SIGNOFF)/drc_time.txt: $(FLOW_WORK)/cell_counts.txt
 	@cat $@; grep -i "violated rules" $(FLOW_SIGNOFF)/drc.log | tail -1 || true
 
 # CDL of the block with fills and decaps, subcircuits from cells/*.cdl; kit LVS in deep
-# mode (it exits 0 on a mismatch: the verdict is the "| Status |" line of lvs.log).
+# mode. Verdict (checks/lvs.py): exit 0 and the explicit match line of lvs.log, nothing else.
 $(FLOW_SIGNOFF)/lvs_time.txt: $(FLOW_WORK)/cell_counts.txt
 	rm -rf $(FLOW_SIGNOFF)/lvs && mkdir -p $(FLOW_SIGNOFF)/lvs
 	cd $(FLOW_WORK) && HVX_CDL=$(abspath $(FLOW_GEN)/hvx.cdl) \
@@ -91,7 +91,7 @@ $(FLOW_SIGNOFF)/lvs_time.txt: $(FLOW_WORK)/cell_counts.txt
 	  --topcell=$(FLOW_DESIGN) --run_dir=$(abspath $(FLOW_SIGNOFF)/lvs) --run_mode=deep \
 	  > $(FLOW_SIGNOFF)/lvs.log 2>&1; rc=$$?; \
 	echo "run_lvs.py --run_mode=deep: $$(( $$(date +%s) - start )) s, exit $$rc" > $@
-	@cat $@; grep "| Status" $(FLOW_SIGNOFF)/lvs.log || true
+	@cat $@; grep "| Outcome" $(FLOW_SIGNOFF)/lvs.log || true
 
 # OpenSTA on the routed netlist (with parasitics when the flow wrote them), typ and slow.
 FLOW_STA_CORNERS := typ_3p30V_25C slow_3p00V_125C

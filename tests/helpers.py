@@ -43,6 +43,7 @@ def klpy(script, *args):
 
 
 def lvs(gds, cdl, cell, run_dir):
+    """'PASS' or 'FAIL' (checks/lvs.py); a run without a verdict raises LvsError."""
     import lvs as lvs_mod  # checks/lvs.py
     return lvs_mod.run_one(gds, cdl, cell, run_dir)
 
@@ -76,12 +77,11 @@ def flow_signoff(design, antenna=1, tag=None, target="flow-signoff"):
 
 
 def drc_categories(signoff):
-    """(marker count, sorted categories) of the kit DRC run of a block's sign-off."""
-    import re
-    dbs = list((signoff / "drc").glob("*_full.lyrdb")) or list((signoff / "drc").glob("*.lyrdb"))
-    assert dbs, f"no lyrdb in {signoff / 'drc'}"
-    text = "".join(p.read_text() for p in dbs)
-    return text.count("<item>"), sorted(set(re.findall(r"<category>'?([^<']+)'?</category>", text)))
+    """(marker count, sorted rules with markers) of a block's sign-off DRC; raises DrcError
+    (checks/drc.py) when a deck it was asked for (maximal, antenna, main tables) did not finish."""
+    import drc as drc_mod  # checks/drc.py
+    rules = drc_mod.block_verdict(signoff)
+    return sum(rules.values()), sorted(rules)
 
 
 def cell_counts(work):
@@ -95,7 +95,7 @@ def cell_counts(work):
 
 
 def lvs_status(signoff):
-    """The last "| Status | ... |" verdict of the kit's LVS log (it exits 0 on a mismatch)."""
-    import re
-    s = re.findall(r"\|\s*Status\s*\|\s*(\w+)", (signoff / "lvs.log").read_text())
-    return s[-1] if s else None
+    """Verdict of a block's kit LVS (checks/lvs.py: exit status and the explicit match line);
+    a run without a verdict raises LvsError naming lvs.log."""
+    import lvs as lvs_mod  # checks/lvs.py
+    return lvs_mod.verdict_of_run(signoff / "lvs.log", signoff / "lvs_time.txt")
