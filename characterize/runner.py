@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -25,11 +26,72 @@ class Job:
         self.result = None
 
     def key(self):
+        """Cache key: corner, netlist, bench text, the hash of every model file the bench pulls in
+        (.lib/.include followed through, the OSDI files of the kit's .spiceinit) and ngspice's
+        version; a kit or simulator update then re-simulates instead of reusing stale results."""
         h = hashlib.sha256()
-        for part in (repr(self.corner), self.netlist_text, self.text):
+        for part in (repr(self.corner), self.netlist_text, self.text, models_digest(self.text),
+                     ngspice_version()):
             h.update(part.encode())
             h.update(b"\0")
         return h.hexdigest()
+
+
+def includes(text):
+    """Files named by ".include FILE" / ".inc FILE" / ".lib FILE SECTION" (a one-word
+    ".lib NAME" opens a section of a library file: not a file)."""
+    out = []
+    for ln in text.splitlines():
+        f = ln.replace('"', " ").replace("'", " ").split()
+        if len(f) >= 2 and f[0].lower() in (".include", ".inc"):
+            out.append(f[1])
+        elif len(f) >= 3 and f[0].lower() == ".lib":
+            out.append(f[1])
+    return out
+
+
+OSDI = re.compile(r"""^\s*osdi\s+['"]?([^\s'"]+)""", re.M)
+
+
+def _resolve(name, base):
+    name = name.replace("$PDK_ROOT", str(PDK_ROOT)).replace("$PDK", "ihp-sg13g2")
+    p = Path(name)
+    return p if p.is_absolute() else Path(base) / p
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path):
+    """sha256 of a model file and, in order, of every file it includes (sections not told
+    apart: a change anywhere in an included file counts)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"model file {path} (included by a bench) not found")
+    data = path.read_bytes()
+    h = hashlib.sha256(data)
+    for name in includes(data.decode(errors="replace")):
+        inc = _resolve(name, path.parent)
+        if inc.resolve() != path.resolve():
+            h.update(_file_digest(str(inc.resolve())).encode())
+    return h.hexdigest()
+
+
+def models_digest(bench_text):
+    """Digest of every model file a bench includes, and of the .spiceinit and its OSDI files."""
+    h = hashlib.sha256(SPICEINIT.read_bytes())
+    for name in OSDI.findall(SPICEINIT.read_text()):
+        h.update(_file_digest(str(_resolve(name, SPICEINIT.parent))).encode())
+    for name in includes(bench_text):
+        h.update(_file_digest(str(_resolve(name, SPICEINIT.parent / "models"))).encode())
+    return h.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    r = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    v = [ln.strip("* ") for ln in r.stdout.splitlines() if "ngspice-" in ln]
+    if r.returncode or not v:
+        raise CharError(f"ngspice -v gave no version (exit {r.returncode})")
+    return v[0]
 
 
 def parse(stdout, names):

@@ -97,8 +97,9 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
   load 1–100 fF times the drive: up to 200 fF for `_2`, 400 fF for `hvx_inv_4`), input
   capacitance, internal energy, leakage per input state with `when` and `cell_leakage_power`.
   Every input and supply of every bench is driven; a bench that fails, stalls or misses a
-  measurement is an error naming cell, arc and corner. Cache keyed by corner, netlist text and
-  bench text. Gear integration (the default rang on the extracted RC). Each ngspice runs with
+  measurement is an error naming cell, arc and corner. Cache keyed by corner, netlist text,
+  bench text, the hash of every model file the bench includes (nested `.include`s and the
+  `.spiceinit`'s OSDI files) and ngspice's version. Gear integration (the default rang on the extracted RC). Each ngspice runs with
   one model-evaluation thread (`set num_threads=1` after the kit's `.spiceinit`): with its
   default of a thread per core in every one of nproc parallel processes, one bench measured
   0.17 s alone and 21 s inside the run, and the library took 20 min instead of 26 s.
