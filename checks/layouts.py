@@ -3,8 +3,11 @@
   python checks/layouts.py build/gds/hvx.gds build/row.json OUTDIR
 
 writes OUTDIR/<cell>.gds (a tap cell alone, or a tapless cell between two taps) and
-OUTDIR/hvx_array.gds: several rows, every other row flipped, every cell, taps at the
-row template's maximum latch-up pitch.
+OUTDIR/hvx_array.gds: several rows, every other row flipped (mirrored about X), taps at the
+row template's maximum latch-up pitch, every cell as drawn and mirrored about Y and beside its
+own mirror image on either side, in unflipped and in flipped rows (the site allows X and Y
+symmetry, so a placer may do all of it). OUTDIR/hvx_array.json lists the placements
+[cell, x, y, flipped, mirrored].
 """
 import json
 import sys
@@ -25,14 +28,17 @@ def new_layout(lib):
     return ly
 
 
-PLACED = []  # (top, cell, x_um, y_um, flipped): written beside the array for the tests
+PLACED = []  # (top, cell, x_um, y_um, flipped, mirrored): written beside the array for the tests
 
 
-def place(top, master_idx, x_um, y_um, flip, dbu):
-    # flip: mirrored about the x axis and shifted up by one row height (rows share rails)
-    t = db.Trans(db.Trans.M0 if flip else db.Trans.R0, round(x_um / dbu), round(y_um / dbu))
+def place(top, master_idx, x_um, y_um, flip, dbu, mirror=False, width_um=0):
+    """The cell's lower-left corner at (x_um, y_um). flip: mirrored about the x axis, y_um is
+    then the row's top (rows share rails); mirror: mirrored about the y axis within its width."""
+    rot = {(False, False): db.Trans.R0, (True, False): db.Trans.M0,
+           (False, True): db.Trans.M90, (True, True): db.Trans.R180}[(flip, mirror)]
+    t = db.Trans(rot, round((x_um + (width_um if mirror else 0)) / dbu), round(y_um / dbu))
     top.insert(db.CellInstArray(master_idx, t))
-    PLACED.append((top.name, top.layout().cell(master_idx).name, round(x_um, 3), round(y_um, 3), flip))
+    PLACED.append((top.name, top.layout().cell(master_idx).name, round(x_um, 3), round(y_um, 3), flip, mirror))
 
 
 def copy_masters(ly, lib, names):
@@ -64,45 +70,55 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
-def array_case(lib, row, outdir, max_rows=16):
-    """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long; cells taken
-    round-robin (a different neighbour each time) until every cell has sat in a flipped and in
-    an unflipped row and next to a tap on either side."""
+def array_case(lib, row, outdir, max_rows=64):
+    """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long. Cells come as
+    pairs with their own mirror image: [cell, cell mirrored] (right edge against its mirror)
+    and [cell mirrored, cell] (left edge against its mirror), taken round-robin (a different
+    neighbour each time) until every pair has sat in a flipped and in an unflipped row."""
     tap = row["tap_cell"]
     cells = row["cells"]
     site, h = row["site_um"], row["height_um"]
     pitch = row["tap_pitch_sites"]
     room = pitch - cells[tap]["sites"]
     others = [n for n in sorted(cells) if n != tap and n != "hvx_fill_1"]
-    if any(cells[n]["sites"] > room for n in others):
-        raise SystemExit("layouts.py: a cell is wider than one tap pitch")
+    if any(2 * cells[n]["sites"] > room for n in others):
+        raise SystemExit("layouts.py: a cell and its mirror image are wider than one tap pitch")
+    pairs = [(n, m) for m in (False, True) for n in others]  # (cell, first one mirrored)
     ly = new_layout(lib)
     m = copy_masters(ly, lib, sorted(cells))
     top = ly.create_cell("hvx_array")
     seen = set()
-    queue, r = list(others), 0
-    while r < max_rows and (r < 4 or len(seen) < 2 * len(others) or r % 2):
+    queue, r = list(pairs), 0
+    while r < 4 or len(seen) < 2 * len(pairs) or r % 4:
+        if r == max_rows:
+            raise SystemExit(f"layouts.py: {max_rows} rows do not hold every cell pair")
         flip = r % 2 == 1
         y = (r + 1) * h if flip else r * h
         x = 0
-        for _ in range(2):  # two segments a row
-            place(top, m[tap], x * site, y, flip, ly.dbu)
+        for seg in range(2):  # two segments a row
+            place(top, m[tap], x * site, y, flip, ly.dbu, seg == 1, cells[tap]["width_um"])
             x += cells[tap]["sites"]
             used = 0
-            while queue and used + cells[queue[0]]["sites"] <= room:
-                n = queue.pop(0)
-                place(top, m[n], x * site, y, flip, ly.dbu)
-                seen.add((n, flip))
-                x += cells[n]["sites"]
-                used += cells[n]["sites"]
+            while queue and used + 2 * cells[queue[0][0]]["sites"] <= room:
+                n, first = queue.pop(0)
+                w = cells[n]["sites"]
+                for mir in (first, not first):
+                    place(top, m[n], x * site, y, flip, ly.dbu, mir, w * site)
+                    x += w
+                    used += w
+                seen.add((n, first, flip))
                 if not queue:
-                    queue = others[(r + 1) % len(others):] + others[:(r + 1) % len(others)]
-            while used < room:  # fill_1 up to the next tap, one pitch on
-                place(top, m["hvx_fill_1"], x * site, y, flip, ly.dbu)
-                seen.add(("hvx_fill_1", flip))
+                    k = (r + 1) % len(pairs)
+                    queue = pairs[k:] + pairs[:k]
+            while used < room:  # fill_1 up to the next tap, one pitch on, each beside its mirror
+                place(top, m["hvx_fill_1"], x * site, y, flip, ly.dbu, used % 2 == 1, site)
                 x += 1
                 used += 1
-        place(top, m[tap], x * site, y, flip, ly.dbu)
+        # The row ends with a tap beside its own mirror image (either order, rows 0-1 / 2-3).
+        first = (r // 2) % 2 == 1
+        for mir in (first, not first):
+            place(top, m[tap], x * site, y, flip, ly.dbu, mir, cells[tap]["width_um"])
+            x += cells[tap]["sites"]
         r += 1
     ly.write(str(outdir / "hvx_array.gds"))
     placed = [p[1:] for p in PLACED if p[0] == "hvx_array"]

@@ -132,6 +132,11 @@ std::vector<CellLayout> build_taps(const Deck& d, const RowTemplate& T, const st
   // either coincide or keep Cnt.b. The phase is shared by all taps, hence one model.
   Lin phase = m.var("tie_phase", 0, T.site - 1);
   Lin zero = m.constant(0);
+  // The site has Y symmetry: a cell mirrored about Y within its width must keep its contacts on
+  // the grid, i.e. width - (phase + i * site) - Cont lies on it too. Widths are whole sites, so
+  // 2 * phase + Cont is a whole number of sites (contact centres on site edges or mid-sites).
+  Lin mirror_sites = m.var("tie_phase_mirror_sites", 0, 2);
+  m.eq(2 * phase + T.cont, T.site * mirror_sites, "tie grid unchanged by a mirror about Y");
   std::vector<Lin> ks;
   std::vector<TieVars> ties;
   for (const auto& s : specs) {

@@ -99,3 +99,8 @@ def lvs_status(signoff):
     a run without a verdict raises LvsError naming lvs.log."""
     import lvs as lvs_mod  # checks/lvs.py
     return lvs_mod.verdict_of_run(signoff / "lvs.log", signoff / "lvs_time.txt")
+
+
+def seed():
+    """The run's seed (tests/conftest.py sets ORTAP_SEED and prints it in the header)."""
+    return int(os.environ["ORTAP_SEED"])

@@ -1,7 +1,9 @@
-"""Characterisation checks: OpenSTA reads every Liberty cleanly, the Liberty is complete, one arc
-per logic cell agrees with a freshly written bench, and lib/ equals a regeneration."""
+"""Characterisation checks: OpenSTA reads every Liberty cleanly, the Liberty is complete, random
+table points (typ and slow) and every input capacitance of each logic cell agree with a freshly
+written bench, lib/ equals a regeneration, and a halved entry anywhere is named by it."""
 import json
 import os
+import random
 import re
 import subprocess
 import sys
@@ -11,9 +13,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from characterize import measure  # noqa: E402
 from characterize.cells import load_cells, when  # noqa: E402
 from characterize.corners import CORNERS  # noqa: E402
 from characterize.runner import write_spiceinit  # noqa: E402
+from helpers import seed  # noqa: E402
 
 LIBS = [ROOT / "lib" / c.lib_file for c in CORNERS.values()]
 ROW = json.loads((ROOT / "build/row.json").read_text())
@@ -124,32 +128,52 @@ def test_complete(libs):
 
 
 # --- (c) an independent bench: one input pulse, written here, run in a fresh directory.
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RESIM_CORNERS = ("typ", "slow")
+POINTS_PER_CELL = 3
+TOLERANCE = 0.10
+LOGIC = [c for c in load_cells() if c.role == "logic"]
+
+
+def timing_group(parsed, cell, inp, out):
+    g = [x for x in sub(parsed, "cell") if x["args"][0] == cell][0]
+    pin = [p for p in sub(g, "pin") if p["args"][0] == out][0]
+    return [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
+
+
 def table_value(g, k, i, j):
     t = sub(g, k)[0]["attrs"]
     return (float(t["values"][0][i].split(",")[j]), float(t["index_1"][0][0].split(",")[i]),
             float(t["index_2"][0][0].split(",")[j]))
 
 
-LOGIC = [c for c in load_cells() if c.role == "logic"]
+def pin_caps(parsed, cell, pin):
+    g = [x for x in sub(parsed, "cell") if x["args"][0] == cell][0]
+    a = [p for p in sub(g, "pin") if p["args"][0] == pin][0]["attrs"]
+    return float(a["rise_capacitance"]), float(a["fall_capacitance"])
 
 
-def fresh_check(cell, lib_path, parsed, tmp_path):
-    """Re-simulate the first arc of `cell` with a bench written here and compare the middle
-    table point of `lib_path`; returns the mismatches beyond 10 % (empty when it agrees)."""
-    typ = CORNERS["typ"]
-    text = lib_path.read_text()
-    # The Liberty header names the netlist each cell was characterised from.
+def draw_points(cell, rng):
+    """POINTS_PER_CELL table points of `cell` at random: (corner, arc index, table, i, j); the
+    first at typ, the second at slow, the rest anywhere in typ and slow."""
+    arcs = range(len(cell.arcs()))
+    n = len(measure.SLEWS)
+    every = {cn: [(cn, a, t, i, j) for a in arcs for t in TABLES for i in range(n) for j in range(n)]
+             for cn in RESIM_CORNERS}
+    pts = [rng.choice(every["typ"]), rng.choice(every["slow"])]
+    rest = [p for cn in RESIM_CORNERS for p in every[cn] if p not in pts]
+    return pts + rng.sample(rest, POINTS_PER_CELL - 2)
+
+
+def simulate(cell, corner, arc, slew, load, tmp_path):
+    """Input `inp` rises then falls (20-80 % = slew ns) into `load` pF, on the netlist the
+    Liberty header names. Returns the four table quantities (ns) and the input's rise and fall
+    capacitance (pF: the charge the input source delivers over each edge's window / VDD)."""
+    inp, out, side, sense = cell.arcs()[arc]
+    text = (ROOT / "lib" / corner.lib_file).read_text()
     net = ROOT / re.search(rf"^\s+{cell.name}: (\S+)$", text, re.M).group(1)
-    g = [x for x in sub(parsed, "cell") if x["args"][0] == cell.name][0]
-    inp, out, side, sense = cell.arcs()[0]
-    pin = [p for p in sub(g, "pin") if p["args"][0] == out][0]
-    arc = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
-    i, j = 2, 2                                            # the middle of a 5x5 table
-    want = {k: table_value(arc, k, i, j) for k in
-            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    slew, load = want["cell_rise"][1], want["cell_rise"][2]
-    v = typ.vdd
-    edge = slew / 0.6                                      # 20-80 % = slew
+    v = corner.vdd
+    edge = slew / 0.6                                      # 0-100 % ramp
     body = []
     for ln in net.read_text().splitlines():
         if re.match(r"[MD]", ln) and re.search(r"sg13_hv_|antenna", ln):
@@ -157,95 +181,195 @@ def fresh_check(cell, lib_path, parsed, tmp_path):
         body.append(ln)
     nodes = {p.upper(): p.lower() for p in cell.ports}
     sides = "\n".join(f"V{p} {p.lower()} 0 {v * b}" for p, b in side.items())
-    tr = 20 + 40 * load * 1e3 / 100
-    deck = f"""* fresh check {cell.name} {inp}->{out}
-.lib {PDK}/libs.tech/ngspice/models/cornerMOShv.lib {typ.mos}
-.temp {typ.temp}
+    tr = 20 + 40 * load * 1e3 / 100                       # width of each half, ns
+    t_fall = 1 + edge + tr                                 # the input starts to fall
+    deck = f"""* fresh check {cell.name} {inp}->{out} {corner.name} slew {slew} load {load}
+.lib {PDK}/libs.tech/ngspice/models/cornerMOShv.lib {corner.mos}
+.temp {corner.temp}
 .options method=gear
 {chr(10).join(body)}
 Vdd vdd 0 {v}
 Vss vss 0 0
 {sides}
-Va {inp.lower()} 0 PULSE(0 {v} 1n {edge}n {edge}n {tr}n {2 * tr}n)
+Va {inp.lower()} 0 PULSE(0 {v} 1n {edge}n {edge}n {tr}n {2 * tr + 2 * edge}n)
 Xc {' '.join(nodes[p.upper()] for p in cell.ports)} {cell.name}
 C1 {out.lower()} 0 {load}p
-.tran 0.005n {2 * tr + 2}n 0 0.005n
+.tran 0.005n {2 * tr + 2 * edge + 2}n 0 0.005n
 .meas tran dr TRIG v({inp.lower()}) VAL={v / 2} RISE=1 TARG v({out.lower()}) VAL={v / 2} CROSS=1
 .meas tran df TRIG v({inp.lower()}) VAL={v / 2} FALL=1 TARG v({out.lower()}) VAL={v / 2} CROSS=2
 .meas tran tr TRIG v({out.lower()}) VAL={0.2 * v} RISE=1 TARG v({out.lower()}) VAL={0.8 * v} RISE=1
 .meas tran tf TRIG v({out.lower()}) VAL={0.8 * v} FALL=1 TARG v({out.lower()}) VAL={0.2 * v} FALL=1
+.meas tran qr INTEG i(Va) FROM=1n TO={t_fall}n
+.meas tran qf INTEG i(Va) FROM={t_fall}n TO={2 * t_fall - 1}n
 .end
 """
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "fresh.sp").write_text(deck)
     write_spiceinit(tmp_path)
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", "fresh.sp"], cwd=tmp_path, capture_output=True, text=True,
                        env=env, timeout=600)
-    got = {m.group(1): float(m.group(2)) * 1e9 for m in
-           re.finditer(r"^(dr|df|tr|tf)\s*=\s*(\S+)", r.stdout, re.M)}
-    assert set(got) == {"dr", "df", "tr", "tf"}, r.stdout[-2000:]
+    got = {m.group(1): float(m.group(2)) for m in
+           re.finditer(r"^(dr|df|tr|tf|qr|qf)\s*=\s*(\S+)", r.stdout, re.M)}
+    assert r.returncode == 0 and set(got) == {"dr", "df", "tr", "tf", "qr", "qf"}, r.stdout[-2000:]
     # Input rise -> output edge 1; input fall -> output edge 2.
-    if sense == "positive_unate":
-        sim = {"cell_rise": got["dr"], "cell_fall": got["df"]}
-    else:
-        sim = {"cell_fall": got["dr"], "cell_rise": got["df"]}
-    sim.update(rise_transition=got["tr"], fall_transition=got["tf"])
+    d1, d2 = got["dr"] * 1e9, got["df"] * 1e9
+    sim = {"cell_rise": d1, "cell_fall": d2} if sense == "positive_unate" else {"cell_fall": d1, "cell_rise": d2}
+    sim.update(rise_transition=got["tr"] * 1e9, fall_transition=got["tf"] * 1e9,
+               rise_cap=-got["qr"] / v * 1e12, fall_cap=got["qf"] / v * 1e12)
+    return sim
+
+
+def fresh_check(cell, libs_dir, points, tmp_path, caps_corner=None):
+    """Re-simulate each drawn point of `cell` (all four tables at that slew and load) and, at
+    caps_corner, every input's capacitance at the Liberty's capacitance point (measure.CAP_POINT);
+    compare with the Liberty files in libs_dir. Returns the mismatches beyond TOLERANCE."""
     bad = []
-    for k, (val, s_, l_) in want.items():
-        print(f"{cell.name} {inp}->{out} {k}: table {val:.4g} ns, fresh {sim[k]:.4g} ns")
-        if abs(sim[k] - val) > 0.10 * abs(val):
-            bad.append(f"{cell.name} {inp}->{out} {k} at slew {s_} ns load {l_} pF: table {val}, fresh {sim[k]}")
+    parsed = {}
+
+    def lib(cn):
+        if cn not in parsed:
+            parsed[cn] = parse_liberty((Path(libs_dir) / CORNERS[cn].lib_file).read_text())
+        return parsed[cn]
+
+    def compare(what, table, fresh):
+        print(f"{what}: table {table:.4g}, fresh {fresh:.4g}")
+        if abs(fresh - table) > TOLERANCE * abs(table):
+            bad.append(f"{what}: table {table:.4g}, fresh {fresh:.4g}")
+    for n, (cn, a, picked, i, j) in enumerate(points):
+        inp, out = cell.arcs()[a][:2]
+        arc = timing_group(lib(cn), cell.name, inp, out)
+        slew, load = table_value(arc, "cell_rise", i, j)[1:]
+        sim = simulate(cell, CORNERS[cn], a, slew, load, tmp_path / f"p{n}")
+        for k in TABLES:
+            compare(f"{cell.name} {inp}->{out} {k} [{cn}] at slew {slew} ns load {load} pF"
+                    + (" (drawn)" if k == picked else ""), table_value(arc, k, i, j)[0], sim[k])
+    if caps_corner:
+        ci, cj = measure.CAP_POINT
+        for inp in cell.inputs:
+            a = next(k for k, x in enumerate(cell.arcs()) if x[0] == inp)
+            arc = timing_group(lib(caps_corner), cell.name, inp, cell.arcs()[a][1])
+            slew, load = table_value(arc, "cell_rise", ci, cj)[1:]
+            sim = simulate(cell, CORNERS[caps_corner], a, slew, load, tmp_path / f"cap_{inp}")
+            rise, fall = pin_caps(lib(caps_corner), cell.name, inp)
+            compare(f"{cell.name} pin {inp} rise_capacitance [{caps_corner}]", rise, sim["rise_cap"])
+            compare(f"{cell.name} pin {inp} fall_capacitance [{caps_corner}]", fall, sim["fall_cap"])
     return bad
 
 
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
-def test_fresh_bench_matches_typ_table(cell, libs, tmp_path):
-    lib_path = ROOT / "lib" / CORNERS["typ"].lib_file
-    assert fresh_check(cell, lib_path, libs[lib_path], tmp_path) == []
+def test_fresh_bench_matches_tables(cell, tmp_path):
+    """Per logic cell: POINTS_PER_CELL table points drawn at random (seed in the run's header)
+    across arcs, tables, typ and slow, and every input capacitance at a random one of typ and
+    slow, each within 10 % of a bench written here."""
+    rng = random.Random(f"{seed()}:{cell.name}")
+    points = draw_points(cell, rng)
+    caps = rng.choice(RESIM_CORNERS)
+    print(f"ORTAP_SEED={seed()}: {cell.name} points {points}, capacitance at {caps}")
+    assert fresh_check(cell, ROOT / "lib", points, tmp_path, caps_corner=caps) == []
 
 
-def halve_checked_delay(text, cell):
-    """The Liberty with the cell_rise point that fresh_check reads (first arc, table middle)
-    halved."""
-    inp, out = cell.arcs()[0][:2]
-    at = text.index(f"cell ({cell.name})")
-    at = text.index(f"pin ({out})", at)
-    at = text.index(f'related_pin : "{inp}"', at)
-    at = text.index("values", text.index("cell_rise", at))
-    nums = list(re.finditer(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", text[at:text.index(");", at)]))
-    m = nums[2 * 5 + 2]  # row 2, column 2 of the 5x5 table
-    a, b = at + m.start(), at + m.end()
+# --- Liberty damage: a point drawn from every cell, arc, table and corner, halved.
+def flatten(g, path=()):
+    """{path: value} of a parsed Liberty group; groups keyed by kind, args and the attribute that
+    tells siblings apart (related_pin, when); table values one number per path."""
+    out = {}
+    for name, val in g["attrs"].items():
+        if isinstance(val, list):                       # complex attribute: values, index_1, ...
+            for k, args in enumerate(val):
+                for r, row in enumerate(args):
+                    for c, x in enumerate(row.split(",")):
+                        out[path + (name, k, r, c)] = x.strip()
+        else:
+            out[path + (name,)] = val
+    for x in g["groups"]:
+        tag = x["attrs"].get("related_pin") or x["attrs"].get("when") or ""
+        out.update(flatten(x, path + ((x["kind"], tuple(x["args"]), tag),)))
+    return out
+
+
+def liberty_differences(a_text, b_text):
+    """Paths whose values differ between two Liberty texts (numbers compared as numbers)."""
+    fa, fb = flatten(parse_liberty(a_text)), flatten(parse_liberty(b_text))
+    diff = []
+    for p in sorted(set(fa) | set(fb), key=str):
+        x, y = fa.get(p), fb.get(p)
+        try:
+            same = float(x) == float(y)
+        except (TypeError, ValueError):
+            same = x == y
+        if not same:
+            diff.append(p)
+    return diff
+
+
+def table_paths(text):
+    """Every table entry of every cell, arc and table of a Liberty: ((cell, pin, related, table),
+    row, col) with its flattened path."""
+    out = []
+    for p in flatten(parse_liberty(text)):
+        if len(p) == 8 and p[0][0] == "cell" and p[1][0] == "pin" and p[2][0] == "timing" and p[4] == "values":
+            out.append(p)
+    return sorted(out, key=str)
+
+
+def halve(text, path):
+    """The Liberty with the one table entry at `path` (from table_paths) halved."""
+    (_, (cell,), _), (_, (pin,), _), (_, _, related), (table, _, _), _, _, row, col = path
+    at = text.index(f"cell ({cell})")
+    at = text.index(f"pin ({pin})", at)
+    at = text.index(f'related_pin : "{related}"', at)
+    at = text.index("values", text.index(f"{table} (", at))
+    end = text.index(");", at)
+    rows = list(re.finditer(r'"([^"]*)"', text[at:end]))
+    r = rows[row]
+    nums = list(re.finditer(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", r.group(1)))
+    m = nums[col]
+    a, b = at + r.start(1) + m.start(), at + r.start(1) + m.end()
     return text[:a] + f"{float(m.group(0)) / 2:g}" + text[b:]
 
 
-def test_a_halved_delay_is_caught(tmp_path):
-    """Damage class 'Liberty delay halved': for every logic cell, a copy of the typ Liberty with
-    the checked table point halved fails the same re-simulation check."""
-    lib_path = ROOT / "lib" / CORNERS["typ"].lib_file
-    escaped = []
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    """Liberty regenerated by the current code from the current netlists and models. Reuses only
+    cached benches whose key (corner, netlist, bench, model files, ngspice) is unchanged; for a
+    regeneration that simulates everything: python characterize/char.py --out /tmp/x --work
+    /tmp/w --no-cache."""
+    from characterize.char import regenerate
+    d = tmp_path_factory.mktemp("regen")
+    files = regenerate(d / "lib", d / "work", cache_dir=ROOT / "build/char/cache")
+    return {f.name: f.read_text() for f in files}
+
+
+def test_a_halved_table_point_is_caught(regenerated, tmp_path):
+    """Damage class 'Liberty point halved': for every logic cell, one entry drawn at random (seed
+    in the header) from all its arcs, tables and all corners is halved in a copy of lib/; the
+    comparison with a regeneration must name that very entry, and nothing else."""
+    rng = random.Random(f"{seed()}:liberty_damage")
+    escaped, made = [], 0
+    texts = {c.lib_file: (ROOT / "lib" / c.lib_file).read_text() for c in CORNERS.values()}
+    paths = {f: table_paths(t) for f, t in texts.items()}
     for cell in LOGIC:
-        bad = tmp_path / cell.name / lib_path.name
-        bad.parent.mkdir()
-        bad.write_text(halve_checked_delay(lib_path.read_text(), cell))
-        if not fresh_check(cell, bad, parse_liberty(bad.read_text()), tmp_path / cell.name):
-            escaped.append(cell.name)
+        f, path = rng.choice([(f, p) for f in sorted(paths) for p in paths[f] if p[0][1] == (cell.name,)])
+        print(f"ORTAP_SEED={seed()}: {cell.name}: halved {f} {path}")
+        diff = liberty_differences(regenerated[f], halve(texts[f], path))
+        made += 1
+        if diff != [path]:
+            escaped.append(f"{cell.name} {f} {path}: differences found {diff[:3]}")
     out = ROOT / "build/damage"
     out.mkdir(parents=True, exist_ok=True)
-    (out / "liberty_delay.json").write_text(json.dumps({"class": "liberty_delay", "made": len(LOGIC),
-                                                        "caught": len(LOGIC) - len(escaped),
-                                                        "escaped": escaped, "not_applicable": []}))
-    assert LOGIC and escaped == []
+    (out / "liberty_point.json").write_text(json.dumps({
+        "class": "liberty_point", "made": made, "caught": made - len(escaped), "escaped": escaped,
+        "crashed": [], "not_applicable": [], "seed": seed()}))
+    assert made == len(LOGIC) and escaped == []
 
 
-def test_lib_equals_regeneration(tmp_path):
-    """lib/ must equal what the current code, netlists and models give. Reuses only cached
-    benches whose exact text (netlist and corner included) is unchanged; for a regeneration that
-    simulates everything, run: python characterize/char.py --out /tmp/x --work /tmp/w --no-cache."""
-    from characterize.char import regenerate
-    files = regenerate(tmp_path / "lib", tmp_path / "work", cache_dir=ROOT / "build/char/cache")
-    assert sorted(f.name for f in files) == sorted(p.name for p in LIBS)
-    for f in files:
-        assert f.read_text() == (ROOT / "lib" / f.name).read_text(), f"lib/{f.name} is stale"
+def test_lib_equals_regeneration(regenerated):
+    """lib/ must equal what the current code, netlists and models give."""
+    assert sorted(regenerated) == sorted(p.name for p in LIBS)
+    for name, text in regenerated.items():
+        diff = liberty_differences(text, (ROOT / "lib" / name).read_text())
+        assert text == (ROOT / "lib" / name).read_text(), f"lib/{name} is stale: {len(diff)} entries differ, {diff[:3]}"
 
 
 def test_committed_datasheets_are_current():
