@@ -13,13 +13,16 @@ KIND:
   cut_space RULE_UM      bring the two closest separate Metal1 shapes to RULE_UM - 5 nm apart
   drop_only_contact      remove the contact of a node that has only one: a source/drain region,
                          else a gate, else a tie
-Prints what it removed; exits 1 when there was nothing to damage.
+Prints what it removed; exits 3 (NOT_APPLICABLE) when there was nothing to damage in that cell.
+Any other non-zero exit is a crash of the damage itself, which fails a damage table.
 """
 import sys
 
 import klayout.db as db
 
 from ties import L  # the kit's layer table
+
+NOT_APPLICABLE = 3
 
 
 def layer(ly, name):
@@ -173,7 +176,8 @@ def main():
                "drop_tie_contact": drop_tie_contact, "swap_pins": swap_pins, "cut_space": cut_space,
                "drop_only_contact": drop_only_contact}[kind](top, ly, args)
     if not removed:
-        sys.exit(f"damage.py: nothing to damage ({kind}) in {src}")
+        print(f"damage.py: nothing to damage ({kind}) in {cell or src}", file=sys.stderr)
+        sys.exit(NOT_APPLICABLE)
     ly.write(dst)
     print(f"{kind}: {removed}")
 

@@ -1,11 +1,22 @@
 """Damaged copies, each of which the standard checks must catch. For every cell where a damage
-class applies, a copy is damaged (checks/damage.py) in build/damage/ and the same check that
-passes the good cell is run on it. Writes build/damage/<class>.json: copies made, caught, and
-the copies that escaped.
+class applies, a copy is damaged (checks/damage.py) and the same check that passes the good cell
+is run on it. Writes OUT/<class>.json: copies made, caught, escaped, crashed.
 
-  python checks/damage_table.py CLASS [CLASS ...]     (KLayout's Python)
-  CLASS: spacing | only_contact | swap_inputs | inner_node | lef_pin
+  python checks/damage_table.py [--out DIR] [--cells C ...] [--damage-script PY] [--cdl-dir D]
+                                CLASS [CLASS ...]
+  CLASS: spacing | only_contact | swap_inputs | inner_node          (KLayout's Python)
+
+"Caught" means the standard check reports the very thing damaged:
+  spacing       the kit's DRC reports the Metal1 spacing rule that was cut (M1.b), not just any rule;
+  only_contact, swap_inputs, inner_node
+                the kit's LVS gives a FAIL verdict (checks/lvs.py: exit 0 and the explicit mismatch
+                line), or the tie check reports a tie off its rail (a tie contact removed).
+A damage that crashes (damage.py exits other than 0 or 3 = not applicable), an LVS without a
+verdict, a DRC with a deck that did not finish, a tie check that crashed: each is "crashed", and
+any crashed copy makes this script exit 1. --damage-script replaces damage.py and --cdl-dir
+the hand CDL that LVS reads (for the planted cases in tests/test_damage.py).
 """
+import argparse
 import json
 import os
 import re
@@ -20,11 +31,18 @@ sys.path.insert(0, str(ROOT / "checks"))
 import drc  # noqa: E402
 import klayout.db as db  # noqa: E402
 import lvs  # noqa: E402
+from damage import NOT_APPLICABLE  # noqa: E402
 
 BUILD = ROOT / "build"
-OUT = BUILD / "damage"
 ROW = json.loads((BUILD / "row.json").read_text())
 PY = sys.executable
+SPACING_RULE = "M1.b"
+DAMAGE = ROOT / "checks/damage.py"
+CDL_DIR = ROOT / "cells"  # the netlists LVS compares with (--cdl-dir: planted cases)
+
+
+class Crash(RuntimeError):
+    """The damage or the check crashed: the table cannot say caught or escaped."""
 
 
 def run(*args):
@@ -34,8 +52,13 @@ def run(*args):
 def damage(kind, cell, work, *args):
     """A library copy with `cell` damaged; None when the damage does not apply to that cell."""
     lib = work / "hvx.gds"
-    r = run(ROOT / "checks/damage.py", kind, BUILD / "gds/hvx.gds", lib, *args, "--cell", cell)
-    return lib if r.returncode == 0 else None
+    r = run(DAMAGE, kind, BUILD / "gds/hvx.gds", lib, *args, "--cell", cell)
+    (work / "damage.log").write_text(r.stdout + r.stderr)
+    if r.returncode == NOT_APPLICABLE:
+        return None
+    if r.returncode or not lib.is_file():
+        raise Crash(f"{DAMAGE.name} {kind} {cell} exit {r.returncode}: {(r.stderr or r.stdout).strip()[-300:]}")
+    return lib
 
 
 def rule_um(name):
@@ -64,24 +87,37 @@ def single_cell_gds(lib, cell, work):
 
 
 def caught_by_drc(lib, cell, work):
+    """The very rule that was cut: the kit's DRC of the cell's test layout reports M1.b."""
     cases = work / "cases"
-    subprocess.run([PY, ROOT / "checks/layouts.py", lib, BUILD / "row.json", cases], check=True, capture_output=True)
-    return drc.run_one(cases / f"{cell}.gds")[1]["errors"] > 0
+    r = run(ROOT / "checks/layouts.py", lib, BUILD / "row.json", cases)
+    if r.returncode:
+        raise Crash(f"layouts.py exit {r.returncode}: {r.stderr.strip()[-300:]}")
+    try:
+        rules = drc.run_one(cases / f"{cell}.gds")[1]["rules"]
+    except drc.DrcError as e:
+        raise Crash(str(e)) from None
+    (work / "drc_rules.json").write_text(json.dumps(rules))
+    return SPACING_RULE in rules
 
 
 def caught_by_lvs_or_ties(lib, cell, work):
     gds = single_cell_gds(lib, cell, work)
-    if device_cell(cell) and lvs.run_one(gds, ROOT / "cells" / f"{cell}.cdl", cell, work / "lvs") != "PASS":
-        return True
-    subprocess.run([PY, ROOT / "checks/ties.py", work / "ties.json", gds], capture_output=True, text=True, check=True)
+    if device_cell(cell):
+        try:
+            if lvs.run_one(gds, CDL_DIR / f"{cell}.cdl", cell, work / "lvs") == "FAIL":
+                return True
+        except lvs.LvsError as e:
+            raise Crash(str(e)) from None
+    r = run(ROOT / "checks/ties.py", work / "ties.json", gds)
+    if r.returncode:
+        raise Crash(f"ties.py exit {r.returncode}: {r.stderr.strip()[-300:]}")
     return bool(json.loads((work / "ties.json").read_text())[str(gds)]["bad"])
 
 
-def copies(cls):
-    """(name, make) pairs: make(work) returns a damaged library or None."""
-    cells = sorted(ROW["cells"])
+def copies(cls, cells):
+    """(name, make, check): make(work) returns a damaged library or None."""
     if cls == "spacing":
-        m1b = rule_um("M1.b")
+        m1b = rule_um(SPACING_RULE)
         return [(c, (lambda w, c=c: damage("cut_space", c, w, m1b)), caught_by_drc) for c in cells]
     if cls == "only_contact":
         return [(c, (lambda w, c=c: damage("drop_only_contact", c, w)), caught_by_lvs_or_ties) for c in cells]
@@ -101,31 +137,52 @@ def copies(cls):
     raise SystemExit(f"damage_table.py: unknown class {cls}")
 
 
-def one(cls, name, make, check):
-    work = OUT / cls / re.sub(r"[^A-Za-z0-9_]+", "_", name)
+def one(out, cls, name, make, check):
+    """(name, True caught | False escaped | None not applicable | 'crash: ...')."""
+    work = out / cls / re.sub(r"[^A-Za-z0-9_]+", "_", name)
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    lib = make(work)
-    if lib is None:
-        return name, None  # the damage does not apply to this cell
-    cell = name.split(":")[0]
-    return name, check(lib, cell, work)
+    try:
+        lib = make(work)
+        if lib is None:
+            return name, None
+        return name, check(lib, name.split(":")[0], work)
+    except Crash as e:
+        return name, f"crash: {e} (work dir {work})"
 
 
-def main():
-    for cls in sys.argv[1:]:
-        jobs = copies(cls)
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("classes", nargs="+")
+    ap.add_argument("--out", default=str(BUILD / "damage"))
+    ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--damage-script")
+    ap.add_argument("--cdl-dir")
+    a = ap.parse_args(argv)
+    global DAMAGE, CDL_DIR
+    if a.damage_script:
+        DAMAGE = Path(a.damage_script).resolve()
+    if a.cdl_dir:
+        CDL_DIR = Path(a.cdl_dir).resolve()
+    out = Path(a.out)
+    cells = a.cells or sorted(ROW["cells"])
+    bad = 0
+    for cls in a.classes:
+        jobs = copies(cls, cells)
         with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
-            res = list(ex.map(lambda j: one(cls, *j), jobs))
-        made = [(n, c) for n, c in res if c is not None]
+            res = list(ex.map(lambda j: one(out, cls, *j), jobs))
+        crashed = [f"{n}: {c}" for n, c in res if isinstance(c, str)]
+        made = [(n, c) for n, c in res if isinstance(c, bool)]
         escaped = [n for n, c in made if not c]
-        summary = {"class": cls, "made": len(made), "caught": len(made) - len(escaped), "escaped": escaped,
-                   "not_applicable": [n for n, c in res if c is None]}
-        OUT.mkdir(parents=True, exist_ok=True)
-        (OUT / f"{cls}.json").write_text(json.dumps(summary, indent=1))
+        summary = {"class": cls, "made": len(made) + len(crashed), "caught": len(made) - len(escaped),
+                   "escaped": escaped, "crashed": crashed, "not_applicable": [n for n, c in res if c is None]}
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"{cls}.json").write_text(json.dumps(summary, indent=1))
         print(f"{cls}: {summary['made']} copies made, {summary['caught']} caught"
-              + (f", escaped: {escaped}" if escaped else ""))
+              + (f", escaped: {escaped}" if escaped else "") + (f", CRASHED: {crashed}" if crashed else ""))
+        bad += len(crashed)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -70,7 +70,7 @@ def test_a_moved_pin_is_caught(tmp_path):
     """Every signal pin of every cell, moved off its shape by one site, is reported."""
     from helpers import klpy
     ms = macros()
-    moved, escaped = 0, []
+    moved, escaped, crashed = 0, [], []
     for name, body in ms.items():
         for pin, pbody in re.findall(r"PIN (\S+)\n(.*?)END \1", body, re.S):
             if "USE SIGNAL" not in pbody:
@@ -83,12 +83,15 @@ def test_a_moved_pin_is_caught(tmp_path):
             lef = tmp_path / f"{name}_{pin}.lef"
             lef.write_text(LEF.replace(f"MACRO {name}\n{body}", f"MACRO {name}\n{body.replace(pbody, bad, 1)}", 1))
             r = klpy("lef_vs_layout.py", lef, ROOT / "build/gds")
-            if not (r.returncode == 1 and f"{name}: pin {pin}" in r.stdout):
+            if r.returncode not in (0, 1):
+                crashed.append(f"{name}:{pin}: lef_vs_layout.py exit {r.returncode}")
+            elif not (r.returncode == 1 and f"{name}: pin {pin}" in r.stdout):
                 escaped.append(f"{name}:{pin}")
             moved += 1
     out = ROOT / "build/damage"
     out.mkdir(parents=True, exist_ok=True)
     (out / "lef_pin.json").write_text(json.dumps({"class": "lef_pin", "made": moved, "caught": moved - len(escaped),
-                                                  "escaped": escaped, "not_applicable": []}))
+                                                  "escaped": escaped, "crashed": crashed,
+                                                  "not_applicable": []}))
     assert moved >= 20
-    assert escaped == []
+    assert escaped == [] and crashed == []
