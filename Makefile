@@ -11,7 +11,7 @@ NPROC   := $(shell nproc)
 SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp) CMakeLists.txt
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
-.PHONY: all test rules clean update bench
+.PHONY: all test rules clean update bench release
 # Everything is built under build/; the committed copies in lib/ and docs/ are compared with it
 # by `make test` and refreshed only by `make update`.
 all: build/row.json build/docs/cells.md build/pex/.done build/lib/.done build/docs/datasheets/.done
@@ -69,9 +69,20 @@ bench: build/pex/.done
 rules: $(ORTAP)
 	$(ORTAP) rules
 
+# Every check; then the damage table and, last, the list of figures not yet met (printed even
+# when a step failed; the exit status is that of the checks).
 test: all
-	KLPY=$(KLPY) $(PY) checks/ci_steps.py
-	@$(PY) checks/print_damage_table.py build/damage
+	@KLPY=$(KLPY) $(PY) checks/ci_steps.py; rc=$$?; \
+	$(PY) checks/print_damage_table.py build/damage || rc=1; \
+	$(PY) checks/not_met.py || rc=1; \
+	exit $$rc
+
+# No release while docs/not_met.tsv holds a row; otherwise every check must pass.
+NOT_MET ?= docs/not_met.tsv
+release: $(VENV)/.done
+	$(PY) checks/not_met.py --release $(NOT_MET)
+	$(MAKE) test
+	@echo "release: every check passed and every figure is met"
 
 # The OpenROAD block (flow/): make flow, make flow-signoff.
 include flow/flow.mk

@@ -1,6 +1,8 @@
 """`make test`: every test file, grouped into the steps of the flow, each step run by pytest
 over nproc workers; prints each step's wall time and, last, one closing line with the totals.
-A test file that no step names runs in the step 'other', so nothing is skipped by omission.
+A test file that no step names runs in the step 'other', so nothing is skipped by omission; a
+skipped or xfailed test counts as a failure (a figure not met goes into docs/not_met.tsv).
+Sets ORTAP_SEED once (printed) so that every step draws from the same seed.
 
   python checks/ci_steps.py [STEP ...]
 """
@@ -16,11 +18,13 @@ STEPS = [  # (step, what it checks, test files)
     ("rules+solver", "deck parsing, z3 = CP-SAT, bad input, docs current",
      ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py"]),
     ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py"]),
+    ("verdicts", "LVS/DRC verdicts refuse crashes (planted); the not-met list's form and release gate",
+     ["test_signoff_verdicts.py", "test_not_met.py"]),
     ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),
     ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
     ("extraction", "klayout-pex netlists", ["test_extract.py"]),
     ("characterisation", "Liberty, re-simulation, Verilog against ngspice, STA on a path",
-     ["test_char.py", "test_verilog_dc.py", "test_sta_path.py"]),
+     ["test_char.py", "test_cache_key.py", "test_verilog_dc.py", "test_sta_path.py"]),
     ("damage", "damaged copies caught", ["test_damage.py"]),
     ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
 ]
@@ -32,6 +36,9 @@ def main(only):
     other = sorted(p.name for p in tests.glob("test_*.py") if p.name not in named)
     steps = STEPS + ([("other", "tests not in a step", other)] if other else [])
     py = sys.executable
+    # Today's UTC date unless set: each day draws other points; the seed printed repeats a run.
+    os.environ.setdefault("ORTAP_SEED", time.strftime("%Y%m%d", time.gmtime()))
+    print(f"random draws (re-simulation points, Liberty damage): ORTAP_SEED={os.environ['ORTAP_SEED']}")
     n = str(len(os.sched_getaffinity(0)))  # the cores this process may use, as nproc says
     rows, passed, failed = [], 0, 0
     for name, what, files in steps:
@@ -54,7 +61,8 @@ def main(only):
         dt = time.time() - t0
         summary = "".join(tail)
         count = lambda word: sum(int(x) for x in re.findall(rf"(\d+) {word}", summary))
-        p, f = count("passed"), count("failed") + count("errors?")
+        p, f = count("passed"), count("failed") + count("errors?") + count("skipped") + count("xfailed") \
+            + count("xpassed")
         if rc and not f:
             f = 1  # pytest failed without a count (collection error, crash): still a failure
         passed, failed = passed + p, failed + f
