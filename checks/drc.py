@@ -124,6 +124,36 @@ def run_one(gds, extra=(), mp=1):
     return str(gds), {"errors": sum(rules.values()), "rules": rules, "exit": r.returncode}
 
 
+def batch_verdict(gds, cases_json):
+    """One DRC run over a layout of separate cases (checks/layouts.py hvx_cases): {case: {rule:
+    markers}}, each case's markers exactly those it would show alone. A marker in a cell counts
+    for every case whose tree holds that cell (a case alone holds the same cell); a marker in the
+    top cell counts for the case whose region holds it. A marker no case claims is an error."""
+    cases = json.loads(Path(cases_json).read_text())
+    _, res = run_one(gds)
+    db = sorted((Path(gds).resolve().parent / (Path(gds).stem + ".drc")).glob("*_full.lyrdb"))[0]
+    root = ET.parse(db).getroot()
+    top = root.findtext("top-cell")
+    out = {c: {} for c in cases}
+    for item in root.iter("item"):
+        rule = item.findtext("category", "").strip("'")
+        cell = re.sub(r":\d+$", "", item.findtext("cell", ""))
+        if cell == top:
+            nums = [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?", item.findtext("values/value", ""))]
+            xs, ys = nums[0::2], nums[1::2]
+            owners = [c for c, d in cases.items() if xs and d["region"][0] <= min(xs) and max(xs) <= d["region"][2]
+                      and d["region"][1] <= min(ys) and max(ys) <= d["region"][3]]
+        else:
+            owners = [c for c, d in cases.items() if cell in d["cells"]]
+        if len(owners) != 1 and cell == top or not owners:
+            raise DrcError(f"DRC marker {rule} in {cell or '?'} belongs to no single case ({db})")
+        for c in owners:
+            out[c][rule] = out[c].get(rule, 0) + 1
+    if sum(sum(r.values()) for r in out.values()) < res["errors"]:
+        raise DrcError(f"DRC markers of {db} not all given to a case")
+    return out
+
+
 def block_verdict(signoff):
     """{rule: markers} of a block's sign-off DRC (flow/flow.mk writes drc.log, drc/ and
     drc_time.txt with the --mp and --antenna it ran with and the exit status)."""

@@ -2,7 +2,8 @@
 
   python checks/layouts.py build/gds/hvx.gds build/row.json OUTDIR
 
-writes OUTDIR/<cell>.gds (a tap cell alone, or a tapless cell between two taps) and
+writes OUTDIR/<cell>.gds (a tap cell alone, or a tapless cell between two taps), the same cases
+side by side in OUTDIR/hvx_cases.gds (one DRC run for all, a verdict per case), and
 OUTDIR/hvx_array.gds: several rows, every other row flipped (mirrored about X), taps at the
 row template's maximum latch-up pitch, every cell as drawn and mirrored about Y and beside its
 own mirror image on either side, in unflipped and in flipped rows (the site allows X and Y
@@ -70,6 +71,43 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
+BATCH_GAP_UM = 60.0  # between cases in hvx_cases: 3 x the longest reach of a rule on our layers (LU.a/LU.b)
+BATCH_COLUMNS = 6
+
+
+def batch_case(lib, row, outdir):
+    """OUTDIR/hvx_cases.gds: every single case (as single_cases draws it, one cell each) in one
+    layout, BATCH_GAP_UM apart, so that one DRC run checks them all. OUTDIR/hvx_cases.json gives
+    per case its region (its extent plus half the gap, um) and the cells in its tree, so that
+    each marker goes to exactly one case (checks/drc.py batch_verdict)."""
+    tap = row["tap_cell"]
+    tap_w = row["cells"][tap]["width_um"]
+    h = row["height_um"]
+    ly = new_layout(lib)
+    m = copy_masters(ly, lib, sorted(row["cells"]))
+    top = ly.create_cell("hvx_cases")
+    cases, x, y, col, row_h = {}, 0.0, 0.0, 0, h
+    for name in sorted(row["cells"]):
+        c = row["cells"][name]
+        case = ly.create_cell(name + "_case")
+        if c["kind"] == "tap":
+            parts, w = [(name, 0)], c["width_um"]
+        else:
+            parts, w = [(tap, 0), (name, tap_w), (tap, tap_w + c["width_um"])], 2 * tap_w + c["width_um"]
+        for n, px in parts:
+            place(case, m[n], px, 0, False, ly.dbu)
+        top.insert(db.CellInstArray(case.cell_index(), db.Trans(round(x / ly.dbu), round(y / ly.dbu))))
+        g = BATCH_GAP_UM / 2
+        cases[name] = {"cell": case.name, "region": [x - g, y - g, x + w + g, y + h + g],
+                       "cells": sorted({n for n, _ in parts} | {case.name})}
+        col += 1
+        x += w + BATCH_GAP_UM
+        if col == BATCH_COLUMNS:
+            col, x, y = 0, 0.0, y + h + BATCH_GAP_UM
+    ly.write(str(outdir / "hvx_cases.gds"))
+    (outdir / "hvx_cases.json").write_text(json.dumps(cases, indent=1))
+
+
 def array_case(lib, row, outdir, max_rows=64):
     """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long. Cells come as
     pairs with their own mirror image: [cell, cell mirrored] (right edge against its mirror)
@@ -131,6 +169,7 @@ def main():
     lib = load(gds)
     row = json.loads(row_json.read_text())
     single_cases(lib, row, outdir)
+    batch_case(lib, row, outdir)
     array_case(lib, row, outdir)
 
 

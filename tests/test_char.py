@@ -180,7 +180,7 @@ def simulate(cell, corner, arc, slew, load, tmp_path):
             ln = "X" + ln
         body.append(ln)
     nodes = {p.upper(): p.lower() for p in cell.ports}
-    sides = "\n".join(f"V{p} {p.lower()} 0 {v * b}" for p, b in side.items())
+    sides = "\n".join(f"Vside_{p.lower()} {p.lower()} 0 {v * b}" for p, b in side.items())
     tr = 20 + 40 * load * 1e3 / 100                       # width of each half, ns
     t_fall = 1 + edge + tr                                 # the input starts to fall
     deck = f"""* fresh check {cell.name} {inp}->{out} {corner.name} slew {slew} load {load}
@@ -191,7 +191,7 @@ def simulate(cell, corner, arc, slew, load, tmp_path):
 Vdd vdd 0 {v}
 Vss vss 0 0
 {sides}
-Va {inp.lower()} 0 PULSE(0 {v} 1n {edge}n {edge}n {tr}n {2 * tr + 2 * edge}n)
+Vstim {inp.lower()} 0 PULSE(0 {v} 1n {edge}n {edge}n {tr}n {2 * tr + 2 * edge}n)
 Xc {' '.join(nodes[p.upper()] for p in cell.ports)} {cell.name}
 C1 {out.lower()} 0 {load}p
 .tran 0.005n {2 * tr + 2 * edge + 2}n 0 0.005n
@@ -199,8 +199,8 @@ C1 {out.lower()} 0 {load}p
 .meas tran df TRIG v({inp.lower()}) VAL={v / 2} FALL=1 TARG v({out.lower()}) VAL={v / 2} CROSS=2
 .meas tran tr TRIG v({out.lower()}) VAL={0.2 * v} RISE=1 TARG v({out.lower()}) VAL={0.8 * v} RISE=1
 .meas tran tf TRIG v({out.lower()}) VAL={0.8 * v} FALL=1 TARG v({out.lower()}) VAL={0.2 * v} FALL=1
-.meas tran qr INTEG i(Va) FROM=1n TO={t_fall}n
-.meas tran qf INTEG i(Va) FROM={t_fall}n TO={2 * t_fall - 1}n
+.meas tran qr INTEG i(Vstim) FROM=1n TO={t_fall}n
+.meas tran qf INTEG i(Vstim) FROM={t_fall}n TO={2 * t_fall - 1}n
 .end
 """
     tmp_path.mkdir(parents=True, exist_ok=True)

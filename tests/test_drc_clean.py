@@ -1,15 +1,33 @@
 """Acceptance: the kit's DRC (run_drc.py --no_density: maximal deck, latch-up and thick-oxide
-rules on) reports zero errors on every cell (tapless cells between taps) and on the array of
+rules on) reports zero errors on every cell (tapless cells between taps; all cases in one run,
+60 um apart, each marker given to its case) and on the array of
 flipped and unflipped rows with taps at the solved latch-up pitch, in which every cell sits as
 drawn and mirrored about Y, and beside its own mirror image on either side."""
+import fcntl
 import json
+import re
+import shutil
 
 import pytest
 
-from helpers import ROOT, drc, layouts
+from helpers import ROOT, drc, klpy, layouts, ortap
+
+import drc as drc_mod  # checks/drc.py
 
 ROW = json.loads((ROOT / "build/row.json").read_text())
-CASES = sorted(ROW["cells"]) + ["hvx_array"]
+CELLS = sorted(ROW["cells"])
+
+
+def shared_once(tmp_path_factory, name, make):
+    """make(dir) once per test run, shared by the xdist workers (a lock in their common temp)."""
+    root = tmp_path_factory.getbasetemp().parent
+    d = root / name
+    with open(root / f".{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (d / "result.json").exists():
+            d.mkdir(exist_ok=True)
+            (d / "result.json").write_text(json.dumps(make(d)))
+    return json.loads((d / "result.json").read_text())
 
 
 @pytest.fixture(scope="session")
@@ -19,10 +37,39 @@ def case_dir(tmp_path_factory):
     return d
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_drc_clean(case, case_dir):
-    rules = drc(case_dir / f"{case}.gds")
-    assert rules == {}, f"{case}: DRC violations {rules}"
+@pytest.fixture(scope="session")
+def batch(tmp_path_factory):
+    """Every single case in one kit DRC run (checks/layouts.py hvx_cases), a verdict per case."""
+    def run(d):
+        layouts(ROOT / "build", d)
+        return drc_mod.batch_verdict(d / "hvx_cases.gds", d / "hvx_cases.json")
+    return shared_once(tmp_path_factory, "drc_batch", run)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(cell, batch):
+    assert batch[cell] == {}, f"{cell}: DRC violations {batch[cell]}"
+
+
+def test_drc_clean_array(case_dir):
+    rules = drc(case_dir / "hvx_array.gds")
+    assert rules == {}, f"hvx_array: DRC violations {rules}"
+
+
+def test_batch_verdict_is_per_cell(tmp_path):
+    """Planted case: one cell with a Metal1 space cut below M1.b in the batch: that cell, and
+    only that cell, gets M1.b (and nothing else)."""
+    victim = "hvx_nand2_1"
+    m1b = re.search(r"^M1\.b\s+([0-9.]+)", ortap("rules").stdout, re.M).group(1)
+    lib = tmp_path / "gds/hvx.gds"
+    lib.parent.mkdir()
+    r = klpy("damage.py", "cut_space", ROOT / "build/gds/hvx.gds", lib, m1b, "--cell", victim)
+    assert r.returncode == 0, r.stderr
+    shutil.copy(ROOT / "build/row.json", tmp_path / "row.json")
+    layouts(tmp_path, tmp_path / "cases")
+    res = drc_mod.batch_verdict(tmp_path / "cases/hvx_cases.gds", tmp_path / "cases/hvx_cases.json")
+    assert set(res) == set(CELLS)
+    assert {c: r for c, r in res.items() if r} == {victim: {"M1.b": 1}}, res
 
 
 def array_gaps(placed, row):

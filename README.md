@@ -38,7 +38,10 @@ Site 0.48 × 4.20 µm (1 Metal2 pitch × 10 Metal1 pitches), 9 free Metal1 track
 rails. Every cell carries, edge to edge, NWell, ThickGateOx, the pSD strips and the Metal1
 rails, so that abutted cells and flipped rows merge. Ties are centred on the rail axis that two
 rows share; their contacts sit on one library-wide grid (phase + n × site) so that the taps of
-neighbouring rows either share a contact or keep Cnt.b. Rows start and end with a tap cell and
+neighbouring rows either share a contact or keep Cnt.b. The site has X and Y symmetry, so the
+phase is one that a mirror about Y maps onto itself (2 × phase + Cont = whole sites: 0.40 µm
+in a 0.48 µm site); the earlier phase (0.34 µm) put a Y-mirrored cell's contacts 0.12 µm off
+its neighbours' and the kit's DRC found 3581 CntB markers in the mirrored array. Rows start and end with a tap cell and
 repeat `hvx_tapnp` every 77 sites (36.96 µm), the largest pitch that keeps every diffusion point
 within LU.a/LU.b (20 µm, Manhattan) of a tie.
 
@@ -116,16 +119,26 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
 
 - the kit's `run_drc.py --no_density` (maximal deck: thick-oxide and latch-up rules on), errors
   counted from the `.lyrdb`: every tap alone, every other cell between two taps, and an array
-  of rows (odd rows flipped) in which every cell sits flipped and unflipped, with taps at the
-  latch-up pitch — all zero;
+  of rows (odd rows flipped) in which every cell sits as drawn and mirrored about Y, beside its
+  own mirror image on either side, in flipped and unflipped rows, with taps at the latch-up
+  pitch — all zero; an array without mirrors is refused by the array's own check;
+- a DRC verdict (`checks/drc.py`, cells and blocks) needs every deck the run was asked for to be
+  seen to finish: each main-deck table and the maximal deck by its own "completed" log line, the
+  antenna deck by its rules in the results; the exit status must agree with the markers. A
+  planted `klayout` that crashes the maximal and antenna decks under `--mp=2` (run_drc.py still
+  says "Passed" and exits 0) is refused;
 - a rule lowered with `--set` (Cnt.c from the json; TGO.a and NW.e1 hard-coded in the maximal
   deck) makes the kit's unchanged deck report that very rule;
 - z3 and CP-SAT reach the same optimum on every model; a planted disagreement fails;
 - bad input (deck file missing, rule absent, off-grid or conflicting value, malformed cell
   source or row spec, unknown override) exits non-zero with file and line, and leaves the good
   views of an earlier run byte for byte;
-- the kit's LVS (`run_lvs.py`, status read from its log) matches every device cell against its
-  hand CDL; an extraction (KLayout LayoutToNetlist, `checks/ties.py`) shows every tie reaching
+- the kit's LVS matches every device cell against its hand CDL. The verdict (`checks/lvs.py`,
+  the one reader for cells, the block, damage tables and planted faults) is PASS only with exit
+  status 0 and the explicit line "Comparison mode: PASS (netlists match).", FAIL with exit 0 and
+  the explicit mismatch line; anything else is an error naming the log (run_lvs.py prints
+  "| Status | PASS |" for a crash). Planted: a malformed CDL and a missing top cell are errors,
+  a real mismatch is a FAIL; an extraction (KLayout LayoutToNetlist, `checks/ties.py`) shows every tie reaching
   its rail;
 - planted faults on copies, each caught by LVS or the tie check: `hvx_tielo`'s gate contact
   removed, `hvx_buf_2`'s inner node cut, `hvx_tapnp`'s only well-tie contact removed, `hvx_aoi21_1`'s
@@ -136,10 +149,13 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   pin rectangle lies on the layout's Metal1 of its own net (`checks/lef_vs_layout.py`);
 - a KLayout XOR of Activ, GatPoly and Metal1 finds no hvx cell equal to any of the 84 cells of
   the kit's `sg13g2_stdcell` (and finds every kit cell when run on the kit against itself);
-- damaged copies of every cell where the damage applies, each caught by the standard check;
-  `make test` ends with the table (measured: spacing 24/24 by DRC, only contact 16/16,
-  swapped inputs 5/5, inner node 5/5 by LVS or the tie check, LEF pin moved 27/27 by the
-  LEF-against-layout check);
+- damaged copies of every cell where the damage applies, each caught by the standard check
+  reporting the very thing damaged: a Metal1 space cut below M1.b must be reported as M1.b (not
+  any rule); LVS damage must give a FAIL verdict (an LVS error is a crash, not a catch); a pin
+  moved in the LEF must be named. A crash of the damage or of a check fails the table (planted:
+  a crashing damage script, an LVS without verdict, a width error instead of the cut spacing).
+  `make test` prints the table (measured: spacing 24/24, only contact 16/16, swapped inputs 5/5,
+  inner node 5/5, LEF pin moved 27/27, Liberty point halved 8/8);
 - OpenSTA reads every Liberty without a warning; every cell, pin, arc (four tables) and input
   state is there; one arc per logic cell re-simulated with a bench written in the test lies
   within 10 % of its typ table (measured: within 5 %); a copy with that point halved fails;
@@ -152,9 +168,18 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
 - the block `ctrl33` flows to merged GDS with every cell of the library placed at least once,
-  the kit's DRC (maximal deck, `--antenna`) finds nothing, its LVS passes, OpenSTA reports both
-  corners; `antenna_demo` fails Ant.b without the antenna tool and passes DRC and LVS with it;
-  the tool's figures match hand computations, and its bad input is an error (`tests/test_antenna.py`).
+  the kit's DRC (maximal deck, `--antenna`, every deck seen to finish) finds nothing, its LVS
+  passes, setup at 4 ns is met at typ and, at slow, matches its row in `docs/not_met.tsv`
+  within 0.10 ns (the test fails when it closes, so that the row is removed); `antenna_demo` fails Ant.b without the antenna tool and passes DRC and LVS with it;
+  the tool's figures match hand computations, and its bad input is an error (`tests/test_antenna.py`);
+- figures not yet met stand in `docs/not_met.tsv` (one row per figure, TAB-separated: id, what,
+  target, measured, command; the file's header says how to add one). `make test` prints the list
+  last (`checks/not_met.py`), `make release` refuses while it holds a row, and a skipped or
+  xfailed test counts as a failure. `.ci/run` stops `make test` at 60 minutes and prints the wall
+  time;
+- random draws (re-simulation points, the Liberty damage) use `ORTAP_SEED`, printed at the start
+  of `make test` and in every pytest header. Unset, it is today's UTC date: each day covers other
+  points, and a failure is repeated by setting the printed seed.
 
 ## The block (`flow/`, `make flow`, `make flow-signoff`)
 
