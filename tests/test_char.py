@@ -5,6 +5,7 @@ import json
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -267,6 +268,32 @@ def test_fresh_bench_matches_tables(cell, tmp_path):
     caps = rng.choice(RESIM_CORNERS)
     print(f"ORTAP_SEED={seed()}: {cell.name} points {points}, capacitance at {caps}")
     assert fresh_check(cell, ROOT / "lib", points, tmp_path, caps_corner=caps) == []
+
+
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_fresh_bench_catches_a_halved_point_and_capacitance(cell, tmp_path):
+    """Planted case for the check above: in a copy of lib/, the first drawn point and the first
+    input's rise_capacitance are halved; the same check must name both."""
+    rng = random.Random(f"{seed()}:{cell.name}")
+    points = draw_points(cell, rng)
+    caps = rng.choice(RESIM_CORNERS)
+    cn, a, picked, i, j = points[0]
+    inp, out = cell.arcs()[a][:2]
+    libs = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib", libs)
+    f = libs / CORNERS[cn].lib_file
+    path = next(p for p in table_paths(f.read_text()) if p[0][1] == (cell.name,) and p[1][1] == (out,)
+                and p[2][2] == inp and p[3][0] == picked and p[6:] == (i, j))
+    f.write_text(halve(f.read_text(), path))
+    f = libs / CORNERS[caps].lib_file
+    text = f.read_text()
+    at = text.index(f"pin ({cell.inputs[0]})", text.index(f"cell ({cell.name})"))
+    m = re.compile(r"rise_capacitance : (\S+);").search(text, at)
+    f.write_text(text[:m.start(1)] + f"{float(m.group(1)) / 2:g}" + text[m.end(1):])
+    bad = fresh_check(cell, libs, points[:1], tmp_path / "sim", caps_corner=caps)
+    assert any(f"{picked} [{cn}]" in b for b in bad), bad
+    assert any(f"pin {cell.inputs[0]} rise_capacitance [{caps}]" in b for b in bad), bad
+    assert len(bad) == 2, bad
 
 
 # --- Liberty damage: a point drawn from every cell, arc, table and corner, halved.

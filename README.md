@@ -157,9 +157,14 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   `make test` prints the table (measured: spacing 24/24, only contact 16/16, swapped inputs 5/5,
   inner node 5/5, LEF pin moved 27/27, Liberty point halved 8/8);
 - OpenSTA reads every Liberty without a warning; every cell, pin, arc (four tables) and input
-  state is there; one arc per logic cell re-simulated with a bench written in the test lies
-  within 10 % of its typ table (measured: within 5 %); a copy with that point halved fails;
-  `lib/` equals a regeneration;
+  state is there; per logic cell three table points drawn at random (`ORTAP_SEED`) across arcs,
+  tables, typ and slow, and every input's rise and fall capacitance at typ or slow, re-simulated
+  with a bench written in the test, each within 10 % (all four tables compared at each point;
+  measured over 7 points of every arc at typ and slow, 672 table entries and 48 capacitances:
+  worst 6.1 %, hvx_buf_1 rise_transition at typ, 1.2 ns, 4 fF; capacitances within 0.41 %); a
+  copy with a drawn point and a capacitance halved fails that check; `lib/` equals a regeneration
+  (cache keyed as above), and an entry halved at random in any cell, arc, table and corner is
+  named by that comparison, and only it;
 - ngspice on every extracted netlist matches the Verilog model (Icarus) in every input state at
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
