@@ -115,10 +115,7 @@ def caught_by_lvs_or_ties(lib, cell, work):
 
 
 def copies(cls, cells):
-    """(name, make, check): make(work) returns a damaged library or None."""
-    if cls == "spacing":
-        m1b = rule_um(SPACING_RULE)
-        return [(c, (lambda w, c=c: damage("cut_space", c, w, m1b)), caught_by_drc) for c in cells]
+    """(name, make, check): make(work) returns a damaged library or None ('spacing': spacing_table)."""
     if cls == "only_contact":
         return [(c, (lambda w, c=c: damage("drop_only_contact", c, w)), caught_by_lvs_or_ties) for c in cells]
     if cls == "swap_inputs":
@@ -135,6 +132,46 @@ def copies(cls, cells):
         return [(c, (lambda w, c=c: damage("cut_inner_node", c, w)), caught_by_lvs_or_ties)
                 for c in cells if device_cell(c)]
     raise SystemExit(f"damage_table.py: unknown class {cls}")
+
+
+def spacing_table(cells, out):
+    """Class 'spacing' in two kit DRC runs instead of one per cell: every cell but the row's tap
+    cut in one library copy, whose single cases (checks/layouts.py hvx_cases) one run checks
+    with a verdict per case (drc.batch_verdict: a marker in a cell's tree counts for that
+    cell's case only); the tap, which sits in every case, alone in a second copy."""
+    m1b = rule_um(SPACING_RULE)
+    tap = ROW["tap_cell"]
+    work = out / "spacing"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    res, lib = [], BUILD / "gds/hvx.gds"
+    cut = []
+    for c in [c for c in cells if c != tap]:
+        step = work / f"after_{c}.gds"
+        r = run(DAMAGE, "cut_space", lib, step, m1b, "--cell", c)
+        (work / f"damage_{c}.log").write_text(r.stdout + r.stderr)
+        if r.returncode == NOT_APPLICABLE:
+            res.append((c, None))
+        elif r.returncode or not step.is_file():
+            res.append((c, f"crash: {DAMAGE.name} cut_space {c} exit {r.returncode}: "
+                           f"{(r.stderr or r.stdout).strip()[-300:]} (work dir {work})"))
+        else:
+            lib = step
+            cut.append(c)
+    if cut:
+        cases = work / "cases"
+        r = run(ROOT / "checks/layouts.py", lib, BUILD / "row.json", cases)
+        try:
+            if r.returncode:
+                raise Crash(f"layouts.py exit {r.returncode}: {r.stderr.strip()[-300:]}")
+            verdict = drc.batch_verdict(cases / "hvx_cases.gds", cases / "hvx_cases.json")
+            (work / "drc_rules.json").write_text(json.dumps(verdict, indent=1))
+            res += [(c, SPACING_RULE in verdict[c]) for c in cut]
+        except (Crash, drc.DrcError) as e:
+            res += [(c, f"crash: {e} (work dir {work})") for c in cut]
+    if tap in cells:
+        res.append(one(out, "spacing_tap", tap, lambda w: damage("cut_space", tap, w, m1b), caught_by_drc))
+    return res
 
 
 def one(out, cls, name, make, check):
@@ -168,9 +205,12 @@ def main(argv=None):
     cells = a.cells or sorted(ROW["cells"])
     bad = 0
     for cls in a.classes:
-        jobs = copies(cls, cells)
-        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
-            res = list(ex.map(lambda j: one(out, cls, *j), jobs))
+        if cls == "spacing":
+            res = spacing_table(cells, out)
+        else:
+            jobs = copies(cls, cells)
+            with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as ex:
+                res = list(ex.map(lambda j: one(out, cls, *j), jobs))
         crashed = [f"{n}: {c}" for n, c in res if isinstance(c, str)]
         made = [(n, c) for n, c in res if isinstance(c, bool)]
         escaped = [n for n, c in made if not c]

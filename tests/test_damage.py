@@ -55,6 +55,6 @@ def test_another_drc_rule_does_not_count_as_the_cut_spacing(tmp_path):
     the spacing rule, so the copy escapes."""
     r, res = table(tmp_path, "spacing", "--damage-script", CASES / "damage_narrow_metal.py")
     assert r.returncode == 0, r.stdout + r.stderr
-    rules = json.loads((tmp_path / "spacing/hvx_inv_1/drc_rules.json").read_text())
+    rules = json.loads((tmp_path / "spacing/drc_rules.json").read_text())["hvx_inv_1"]
     assert rules and "M1.b" not in rules, rules          # the DRC did fail, on another rule
     assert res["escaped"] == ["hvx_inv_1"] and res["caught"] == 0, res
