@@ -66,7 +66,7 @@ flow: $(FLOW_WORK)/cell_counts.txt
 FLOW_GDS := $(FLOW_RESULTS)/6_final.gds
 
 # Kit DRC with the maximal deck and antenna rules (density is a chip-level check).
-# The verdict is the "Violated rules" line of drc.log and the <item>s of the .lyrdb.
+# Verdict (checks/drc.py block_verdict): every deck asked for seen to finish, exit and markers agree.
 $(FLOW_SIGNOFF)/drc_time.txt: $(FLOW_WORK)/cell_counts.txt
 	rm -rf $(FLOW_SIGNOFF)/drc && mkdir -p $(FLOW_SIGNOFF)/drc
 	start=$$(date +%s); \

@@ -1,5 +1,6 @@
 """Acceptance: the kit's KLayout LVS matches every device cell's layout against its hand CDL
-(status read from the log: run_lvs.py exits 0 on a mismatch too). Cells without devices
+(verdict by checks/lvs.py: exit 0 and the explicit match line; run_lvs.py exits 0 on a
+mismatch and prints a PASS status for a crash). Cells without devices
 (taps, fills) have nothing for LVS to compare; their ties are checked by test_ties.py."""
 import json
 
