@@ -11,6 +11,7 @@ symmetry, so a placer may do all of it). OUTDIR/hvx_array.json lists the placeme
 [cell, x, y, flipped, mirrored].
 """
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -71,13 +72,24 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
-BATCH_GAP_UM = 60.0  # between cases in hvx_cases: 3 x the longest reach of a rule on our layers (LU.a/LU.b)
 BATCH_COLUMNS = 6
+
+
+def batch_gap_um():
+    """Space between the cases of hvx_cases: 3 x the longest reach of a rule on the layers our
+    cells use (latch-up, LU.a/LU.b: diffusion to tie, from the kit's json), so that no rule sees
+    two cases at once."""
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    rules = json.loads(path.read_text())["drc_rules"]
+    missing = [k for k in ("LU_a", "LU_b") if k not in rules]
+    if missing:
+        raise SystemExit(f"layouts.py: {path}: rule(s) {missing} absent")
+    return 3 * max(rules["LU_a"], rules["LU_b"])
 
 
 def batch_case(lib, row, outdir):
     """OUTDIR/hvx_cases.gds: every single case (as single_cases draws it, one cell each) in one
-    layout, BATCH_GAP_UM apart, so that one DRC run checks them all. OUTDIR/hvx_cases.json gives
+    layout, batch_gap_um() apart, so that one DRC run checks them all. OUTDIR/hvx_cases.json gives
     per case its region (its extent plus half the gap, um) and the cells in its tree, so that
     each marker goes to exactly one case (checks/drc.py batch_verdict)."""
     tap = row["tap_cell"]
@@ -86,7 +98,8 @@ def batch_case(lib, row, outdir):
     ly = new_layout(lib)
     m = copy_masters(ly, lib, sorted(row["cells"]))
     top = ly.create_cell("hvx_cases")
-    cases, x, y, col, row_h = {}, 0.0, 0.0, 0, h
+    gap = batch_gap_um()
+    cases, x, y, col = {}, 0.0, 0.0, 0
     for name in sorted(row["cells"]):
         c = row["cells"][name]
         case = ly.create_cell(name + "_case")
@@ -97,13 +110,13 @@ def batch_case(lib, row, outdir):
         for n, px in parts:
             place(case, m[n], px, 0, False, ly.dbu)
         top.insert(db.CellInstArray(case.cell_index(), db.Trans(round(x / ly.dbu), round(y / ly.dbu))))
-        g = BATCH_GAP_UM / 2
+        g = gap / 2
         cases[name] = {"cell": case.name, "region": [x - g, y - g, x + w + g, y + h + g],
                        "cells": sorted({n for n, _ in parts} | {case.name})}
         col += 1
-        x += w + BATCH_GAP_UM
+        x += w + gap
         if col == BATCH_COLUMNS:
-            col, x, y = 0, 0.0, y + h + BATCH_GAP_UM
+            col, x, y = 0, 0.0, y + h + gap
     ly.write(str(outdir / "hvx_cases.gds"))
     (outdir / "hvx_cases.json").write_text(json.dumps(cases, indent=1))
 

@@ -1,6 +1,6 @@
 """Acceptance: the kit's DRC (run_drc.py --no_density: maximal deck, latch-up and thick-oxide
 rules on) reports zero errors on every cell (tapless cells between taps; all cases in one run,
-60 um apart, each marker given to its case) and on the array of
+3 x LU.a apart, each marker given to its case) and on the array of
 flipped and unflipped rows with taps at the solved latch-up pitch, in which every cell sits as
 drawn and mirrored about Y, and beside its own mirror image on either side."""
 import fcntl

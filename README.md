@@ -121,7 +121,11 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   counted from the `.lyrdb`: every tap alone, every other cell between two taps, and an array
   of rows (odd rows flipped) in which every cell sits as drawn and mirrored about Y, beside its
   own mirror image on either side, in flipped and unflipped rows, with taps at the latch-up
-  pitch — all zero; an array without mirrors is refused by the array's own check;
+  pitch — all zero; an array without mirrors is refused by the array's own check. The single
+  cases are checked in one run (`hvx_cases`: the cases 3 × LU.a apart, each marker given to
+  the case whose tree holds its cell, or whose region holds it; a marker no single case claims
+  is an error; planted: a spacing cut in one cell is reported for that cell only), and the
+  spacing damage class likewise in two runs instead of one per cell;
 - a DRC verdict (`checks/drc.py`, cells and blocks) needs every deck the run was asked for to be
   seen to finish: each main-deck table and the maximal deck by its own "completed" log line, the
   antenna deck by its rules in the results; the exit status must agree with the markers. A
