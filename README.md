@@ -278,4 +278,5 @@ Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup sl
 typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
 (`LIB_FILES` = the slow Liberty) came out worse at both corners (-0.68 / -2.31 ns), and so did
 ORFS multi-corner sizing (`CORNERS="typ slow"`: -0.08 / -1.34 ns); the slow violation is left
-as found.
+as found and stands in `docs/not_met.tsv` (measured again on this branch: +0.440 / -0.601 ns;
+`tests/test_flow.py` holds it to the row within 0.10 ns).
