@@ -1,0 +1,282 @@
+"""Standby leakage per input state, with a stated and demonstrated resolution.
+
+Why not simply VDD x I(VDD) in one operating point: the supply current of an extracted netlist is
+the sum of currents through milliohm rail resistors whose nodes sit at 3.3 V; their voltage
+differences are quantised at 3.3 V x 2^-52 ~ 7e-16 V, i.e. ~0.1-0.7 pA of current, whatever
+abstol says. So each rail is read in an operating point where that rail is the reference:
+
+  frame A: VSS = 0, VDD = V       -> current into VSS and into the inputs held low
+  frame B: VDD = 0, VSS = -V      -> current out of VDD and out of the inputs held high
+
+Both frames are the same circuit shifted by V (the models see only differences), so the power
+V x I(in at the high level) (frame B) must equal V x I(out at the low level) (frame A): their
+difference is the KCL closure. Both frames are then solved again with every tolerance 10x
+tighter; the resolution of a state is the largest of those differences, and a state whose value
+moves by more than max(1 %, 1 fW) is an error (converged()).
+
+A state with no DC path between nodes at different potentials (decaps, unloaded ties: only gates
+and zero-biased junctions between the rails) is exactly 0 in the models; no_dc_path() says so
+from the netlist, and the Liberty writes 0 with that reason. A state with a path is never
+written as 0: a value at or below its resolution is an error."""
+from .bench import _pin_nodes, dut, header
+from .cells import join_continuations
+
+# ngspice options of the two solves. gmin also sits across every diode element in ngspice (PSP
+# ignores it): at the default 1e-12 it adds 3 x gmin x V^2 = 33 pW to a kit antenna diode.
+NOMINAL = {"reltol": 1e-6, "vntol": 1e-12, "abstol": 1e-16, "gmin": 1e-18}
+TIGHT = {k: v / 10 for k, v in NOMINAL.items()}
+MOVE_REL, MOVE_ABS_PW = 0.01, 1e-3       # acceptance: 1 % or 1 fW
+
+MOS_RE = r"sg13_(hv|lv)_[np]mos"
+
+
+def dc_netlist(netlist_text, subckt):
+    """The netlist at DC: nodes joined by extracted resistors become one node (named after the
+    port among them, if any) and capacitors go. Why: inside a node cluster joined by ohm and
+    milliohm resistors (1-5 S) whose total conductance to the rest is a leaking device's
+    (~1e-12 S), the cluster voltage is lost in round-off of the big conductances (measured:
+    hvx_aoi21_1 A1&A2&!B, its pull-up stack node 1.8 mV apart between the two frames, 1.7 % in
+    the current). What this drops is the leakage current's own IR drop in the wiring:
+    < 1 nA x 100 ohm = 1e-7 V, a relative change < 1e-5 of an exponential leakage current."""
+    lines = join_continuations(netlist_text)
+    parent = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+    ports, inside = [], False
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].upper() == ".SUBCKT":
+            inside = f[1] == subckt
+            if inside:
+                ports = [p for p in f[2:] if "=" not in p]
+        elif f and f[0].upper() == ".ENDS":
+            inside = False
+        elif inside and f and f[0][0] in "Rr":
+            parent[find(f[1])] = find(f[2])
+    name = {}
+    for p in ports:
+        r = find(p)
+        if r in name:
+            raise ValueError(f"{subckt}: ports {name[r]} and {p} joined by resistors")
+        name[r] = p
+    out, inside = [], False
+    for ln in lines:
+        f = ln.split()
+        if f and f[0].upper() == ".SUBCKT":
+            inside = f[1] == subckt
+        elif f and f[0].upper() == ".ENDS":
+            inside = False
+        elif inside and f and f[0][0] in "RrCc":
+            continue
+        elif inside and f and f[0][0] not in "*.":
+            ln = " ".join([f[0]] + [name.get(find(t), find(t)) if "=" not in t and t in parent
+                                    else t for t in f[1:]])
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def options_line(opts):
+    return ".options " + " ".join(f"{k}={v:g}" for k, v in opts.items())
+
+
+FRAMES = ("a", "b")
+
+
+def bench(cell, ports, netlist_text, corner, state, outputs, frame, opts, family="hv"):
+    """One operating point of one frame (see the module comment). Returns (text, names):
+    m_ivss and m_iin_<low inputs> in frame a, m_ivdd and m_iin_<high inputs> in frame b, and
+    m_v_<output> (relative to VSS)."""
+    v = corner.vdd
+    nodes = _pin_nodes(ports)
+    s = header(f"{cell} leakage {state} frame {frame} {corner.name}", corner,
+               dc_netlist(netlist_text, cell), family)
+    vss, vdd = (0.0, v) if frame == "a" else (-v, 0.0)
+    s[-2:] = [f"Vvdd vdd 0 {vdd:g}", f"Vvss vss 0 {vss:g}"]
+    s.append(dut(cell, ports, nodes))
+    for p, val in state.items():
+        s.append(f"V{p.lower()} {nodes[p.upper()]} 0 {vss + v * val:g}")
+    s.append(options_line(opts))
+    reads = {"m_ivss": "i(vvss)"} if frame == "a" else {"m_ivdd": "i(vvdd)"}
+    for p, val in state.items():
+        if bool(val) == (frame == "b"):
+            reads[f"m_iin_{p.lower()}"] = f"i(v{p.lower()})"
+    reads.update({f"m_v_{o.lower()}": f"v({nodes[o.upper()]})-v(vss)" for o in outputs})
+    # A short transient-op fallback: its answer is refused anyway (run()).
+    ctl = [".control", "optran 1 1 1 1n 10n 0", "op"] + [f"let {n} = {e}" for n, e in reads.items()]
+    ctl += [f"print {n}" for n in reads] + [".endc", ".end"]
+    return "\n".join(s + ctl) + "\n", list(reads)
+
+
+def power(m, state, vdd, frame):
+    """Static power in pW from one frame: V x (current in at the high level) in frame b,
+    V x (current out at the low level) in frame a."""
+    if frame == "b":
+        i = -m["m_ivdd"] - sum(m[f"m_iin_{p.lower()}"] for p, v in state.items() if v)
+    else:
+        i = m["m_ivss"] + sum(m[f"m_iin_{p.lower()}"] for p, v in state.items() if not v)
+    return i * vdd * 1e12
+
+
+def converged(p0, p1):
+    """The acceptance on the solver: tightening every tolerance 10x moved p by at most
+    max(1 %, 1 fW)."""
+    return abs(p1 - p0) <= max(MOVE_REL * abs(p0), MOVE_ABS_PW)
+
+
+def result(runs, state, vdd, label, has_path):
+    """runs: {(frame, 0|1): measurements or None (that solve failed)}. A frame counts when both
+    its solves succeeded and agree (converged()); at least one must. The value is frame b's when
+    it counts (high-impedance nodes of an off pull-up stack sit near VDD: at 0 V there, where
+    ngspice's voltage tolerance is absolute), else frame a's; when both count they must agree.
+    Raises ValueError on a bench that does not converge, or on a state with a DC path that
+    came out unresolved."""
+    p = {}
+    for f in FRAMES:
+        m0, m1 = runs.get((f, 0)), runs.get((f, 1))
+        if m0 is not None and m1 is not None:
+            p[f] = (power(m0, state, vdd, f), power(m1, state, vdd, f))
+    good = [f for f in p if converged(*p[f])]
+    if not good:
+        raise ValueError(f"{label}: no frame converged ({ {f: [f'{x:.6g}' for x in v] for f, v in p.items()} } pW, "
+                         f"nominal -> 10x tighter)")
+    use = "b" if "b" in good else "a"
+    val = p[use][0]
+    res = max(abs(p[f][1] - p[f][0]) for f in good)
+    r = {"pW": val, "pW_tight": p[use][1], "frame": use, "frames_pW": {f: p[f] for f in p},
+         "frames_converged": good, "has_dc_path": has_path}
+    if len(good) == 2:
+        kcl = abs(p["a"][0] - p["b"][0])
+        if not converged(p["b"][0], p["a"][0]):
+            raise ValueError(f"{label}: frames disagree: a {p['a'][0]:.6g} pW, b {p['b'][0]:.6g} pW")
+        res = max(res, kcl)
+        r["kcl_pW"] = kcl
+    r["resolution_pW"] = res
+    if not has_path:
+        r["pW"], r["zero_reason"] = 0.0, "no DC path in the models"
+    elif val <= res:
+        raise ValueError(f"{label}: {val:.3g} pW not above its resolution {res:.3g} pW, "
+                         "though the netlist has a DC path")
+    return r
+
+
+def run(jobs, workdir, cache=True, workers=None, timeout=60):
+    """Run leakage jobs (runner.Job); unlike runner.run_all a failed solve is not an error here
+    but a frame that does not count (result() decides): job.result is None and job.error says
+    why. A solve that needed ngspice's transient-op fallback or gmin/source stepping that failed
+    counts as failed."""
+    import json
+    import os
+    import re
+    import subprocess
+    import shutil
+    from concurrent.futures import ThreadPoolExecutor
+    from pathlib import Path
+    from . import runner
+
+    def one(job):
+        cpath = Path(workdir) / "cache" / f"{job.key()}.json"
+        if cache and cpath.exists():
+            job.result, job.error = json.loads(cpath.read_text()), None
+            return
+        d = Path(workdir) / "runs" / job.dirname
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        runner.write_spiceinit(d)
+        (d / "bench.sp").write_text(job.text)
+        env = dict(os.environ, PDK_ROOT=str(runner.PDK_ROOT), PDK="ihp-sg13g2")
+        job.result, job.error = None, None
+        try:
+            r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=d, env=env, capture_output=True,
+                               text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            job.error = f"no answer in {timeout} s"
+            return
+        log = r.stdout + r.stderr
+        (d / "bench.log").write_text(log)
+        bad = [ln for ln in log.splitlines()
+               if re.search(r"\berror\b|failed|transient op|singular|no convergence", ln, re.I)]
+        vals, missing = runner.parse(r.stdout, job.names)
+        if r.returncode or bad or missing:
+            job.error = f"rc={r.returncode} {'; '.join(bad[:2])} missing {missing} ({d})"
+            return
+        job.result = vals
+        if cache:
+            cpath.parent.mkdir(parents=True, exist_ok=True)
+            cpath.write_text(json.dumps(vals))
+
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as ex:
+        list(ex.map(one, jobs))
+    return jobs
+
+
+# --- which nodes can carry DC current to which (from the netlist alone)
+
+def _gate_conducts():
+    """True when a kit hv MOS model card has a non-zero gate-current coefficient (PSP IGINVLW,
+    IGOVW, IGOVDW); read from the kit's parameter file at run time."""
+    import re
+    from .bench import MODEL_DIR
+    text = (MODEL_DIR / "sg13g2_moshv_parm.lib").read_text()
+    vals = re.findall(r"\b(iginvlw|igovw|igovdw)\s*=\s*'?([-+0-9.eE]+)", text, re.I)
+    if not vals:
+        raise ValueError(f"no gate-current parameters found in {MODEL_DIR / 'sg13g2_moshv_parm.lib'}")
+    return any(float(x) != 0 for _, x in vals)
+
+
+def dc_components(netlist_text, subckt):
+    """Union-find over the nodes of `subckt`: MOS drain-source and both junctions (drain-bulk,
+    source-bulk), diodes, resistors conduct; capacitors never; gates only if the kit's model has
+    gate current. Returns find(node)."""
+    gate = _gate_conducts()
+    parent = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    def union(a, b):
+        parent[find(a)] = find(b)
+    import re
+    inside = False
+    for ln in join_continuations(netlist_text):
+        f = ln.split()
+        if not f:
+            continue
+        if f[0].upper() == ".SUBCKT":
+            inside = f[1] == subckt
+            continue
+        if f[0].upper() == ".ENDS" or not inside or f[0][0] in "*.":
+            continue
+        kind = f[0][0].upper()
+        pos = [t for t in f[1:] if "=" not in t]
+        if re.search(MOS_RE, ln):
+            d, g, s, b = pos[:4]
+            union(d, s)
+            union(d, b)
+            if gate:
+                union(g, d)
+        elif re.search(r"\bd(p)?antenna\b", ln) or kind in "DR":
+            union(pos[0], pos[1])
+    return find
+
+
+def no_dc_path(netlist_text, subckt, levels):
+    """levels: {port: potential}. True when no two ports at different potentials share a DC
+    component, i.e. the models give exactly zero static current."""
+    find = dc_components(netlist_text, subckt)
+    seen = {}
+    for port, v in levels.items():
+        c = find(port)
+        if c in seen and seen[c] != v:
+            return False
+        seen[c] = v
+    return True
