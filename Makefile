@@ -44,7 +44,11 @@ build/pex/.done: build/kpex-venv/.done build/row.json characterize/extract.py $(
 
 # Characterisation: ngspice on the extracted netlists, four corners, Liberty and datasheets.
 CHAR_SRC := $(wildcard characterize/*.py)
-build/lib/.done: build/pex/.done $(CHAR_SRC) $(wildcard cells/*.cdl)
+# Drawn NWell of every cell (KLayout), for its well/substrate junction leakage.
+build/nwell.json: build/row.json characterize/nwell_geometry.py
+	$(KLPY) characterize/nwell_geometry.py build/gds $@
+
+build/lib/.done: build/pex/.done build/nwell.json $(CHAR_SRC) $(wildcard cells/*.cdl)
 	$(PY) characterize/char.py --out build/lib
 	touch $@
 
@@ -59,6 +63,7 @@ update: all
 	cp build/row_template.md docs/row_template.md
 	cp build/docs/cells.md docs/cells.md
 	mkdir -p docs/datasheets && cp build/docs/datasheets/*.md docs/datasheets/
+	cp build/docs/leakage.md docs/leakage.md
 
 # Time characterising the whole library at all corners from nothing (no cache).
 bench: build/pex/.done

@@ -16,9 +16,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from characterize import bench, liberty, measure  # noqa: E402
+from characterize import bench, liberty, measure, standby  # noqa: E402
 from characterize.cells import ROOT, load_cells, read_subckt, when  # noqa: E402
-from characterize.corners import CORNERS, KIT_LV  # noqa: E402
+from characterize.corners import CORNERS, FASTHOT, KIT_LV, LEAK_CORNERS  # noqa: E402
 from characterize.runner import CharError, Job, run_all  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -52,11 +52,10 @@ def plan(cells, corners):
                 jobs.append(j)
             if c.role in ("tap", "fill"):
                 continue
-            states = c.states() if c.inputs else [{}]
-            for k, st in enumerate(states):
-                ac = AC_FREQ if c.role == "decap" else None
-                add(f"dc{k}", f"{lab} leakage {when(st) or 'no inputs'}",
-                    bench.dc_state(c.name, c.ports, net, corner, st, c.outputs, ac_freq=ac))
+            # Standby leakage has its own benches (standby.py); a decap's capacitance is AC.
+            if c.role == "decap":
+                add("dc0", f"{lab} capacitance",
+                    bench.dc_state(c.name, c.ports, net, corner, {}, c.outputs, ac_freq=AC_FREQ))
             if c.role == "antenna":
                 for p in c.inputs:
                     for k, frac in enumerate(measure.SIMPSON):
@@ -96,10 +95,10 @@ def kit_liberty_leakage():
     return out
 
 
-def collect(cells, corners, jobs):
+def collect(cells, corners, jobs, leak):
     by = {j.tag: j.result for j in jobs}
     res = {"tables": {"slews_ns": measure.SLEWS, "loads_pF": measure.LOADS},
-           "corners": {}, "cells": {}, "kit": kit_liberty_leakage()}
+           "corners": {}, "cells": {}, "kit": kit_liberty_leakage(), "leakage": leak}
     for c in cells:
         res["cells"][c.name] = {"kind": c.kind, "role": c.role, "width_um": c.width_um,
                                 "area_um2": round(c.width_um * 4.2, 6), "inputs": c.inputs,
@@ -117,25 +116,13 @@ def collect(cells, corners, jobs):
             if c.role in ("tap", "fill"):
                 continue
             lab = f"{c.name} [{cn}]"
-            states = c.states() if c.inputs else [{}]
-            leak = []
-            for k, st in enumerate(states):
-                m = by[(cn, c.name, f"dc{k}")]
-                p, floor = measure.leakage(m, st, v, c.outputs, c.functions,
-                                           f"{lab} leakage {when(st)}")
-                leak.append({"when": when(st), "state": st, "raw_pW": p, "resolution_pW": floor,
-                             "below_resolution": abs(p) <= floor,
-                             "pW": 0.0 if abs(p) <= floor else p})
-                if p < -floor:
-                    raise CharError(f"{lab} leakage {when(st)}: negative static power {p:g} pW")
-                if c.role == "decap":
-                    d["cap_fF"] = measure.ac_cap(m, AC_FREQ)
-            d["leakage"] = leak
-            d["cell_leakage_pW"] = sum(x["pW"] for x in leak) / len(leak)
+            lk = res["leakage"]["corners"][cn][c.name]
+            d["leakage"], d["cell_leakage_pW"] = lk["leakage"], lk["cell_leakage_pW"]
             if c.role == "decap":
+                d["cap_fF"] = measure.ac_cap(by[(cn, c.name, "dc0")], AC_FREQ)
                 d["cap_fF_per_um2"] = d["cap_fF"] / (c.width_um * 4.2)
                 d["leak_pW_per_fF"] = d["cell_leakage_pW"] / d["cap_fF"]
-                d["leak_resolution_pW_per_fF"] = max(x["resolution_pW"] for x in leak) / d["cap_fF"]
+                d["leak_resolution_pW_per_fF"] = max(x["resolution_pW"] for x in d["leakage"]) / d["cap_fF"]
             if c.role == "antenna":
                 d["pins"] = {}
                 for p in c.inputs:
@@ -168,7 +155,9 @@ def collect(cells, corners, jobs):
         _, cn, name = tag
         corner = KIT_LV[cn]
         outs = [k[4:].upper() for k in r if k.startswith("m_v_")]
-        p = -corner.vdd * r["m_ivdd"] * 1e12
+        # Standby power from the leakage bench (standby.py), the mean over its input states.
+        kl = res["leakage"]["kit"][cn][name]
+        p = sum(x["pW"] for x in kl) / len(kl)
         e = kit[name].setdefault("measured", {})
         e[cn] = {"vdd": corner.vdd, "temp": corner.temp, "leakage_pW": p,
                  "outputs_V": {o: r[f"m_v_{o.lower()}"] for o in outs}}
@@ -187,9 +176,15 @@ def characterise(cell_names=None, corners=None, work=ROOT / "build/char", cache=
         raise SystemExit(f"unknown corners {bad}; known: {list(CORNERS)}")
     cells = load_cells(names=cell_names, source=source)
     todo = plan(cells, corners)
+    leak_plan = standby.plan(cells, corners + [FASTHOT.name])
     t0 = time.time()
     run_all(todo, work, cache=cache, workers=jobs, cache_dir=cache_dir)
-    res = collect(cells, corners, todo)
+    standby.run(leak_plan, work, cache=cache, cache_dir=cache_dir, workers=jobs)
+    res = collect(cells, corners, todo, standby.collect(leak_plan, cells))
+    res["leakage_corners"] = {cn: {"vdd": LEAK_CORNERS[cn].vdd, "temp": LEAK_CORNERS[cn].temp,
+                                   "mos": LEAK_CORNERS[cn].mos, "dio": LEAK_CORNERS[cn].dio}
+                              for cn in corners + [FASTHOT.name]}
+    todo += standby.all_jobs(leak_plan)
     ver = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     res["meta"] = {"benches": len(todo), "seconds": round(time.time() - t0, 1),
                    "ngspice": next((ln.strip("* ") for ln in ver.splitlines() if "ngspice-" in ln), ""),

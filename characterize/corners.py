@@ -29,6 +29,11 @@ CORNERS = {c.name: c for c in (
     Corner("hot", "mos_tt", "dio_tt", 3.3, 125),
 )}
 
+# Standby leakage only (datasheets, not a Liberty file): the worst case for leakage, fast
+# devices at the top of the supply range and hot.
+FASTHOT = Corner("fasthot", "mos_ff", "dio_ff", 3.6, 125)
+LEAK_CORNERS = {**CORNERS, FASTHOT.name: FASTHOT}
+
 # The kit's 1.2 V thin-oxide cells, measured the same way for the datasheet comparison.
 KIT_LV = {c.name: c for c in (
     Corner("typ", "mos_tt", "dio_tt", 1.2, 25),

@@ -118,7 +118,8 @@ def jobs(items, corner, tag):
 
 
 def currents(items, job_pair, label):
-    """Reverse current (A, positive) of each item from the two solves; ValueError when a solve
+    """(reverse current in A, positive; resolution in pW: the change under 10x tighter
+    tolerances; the current from the tighter solve) of each item from the two solves; ValueError when a solve
     failed or tightening moved a figure by more than max(1 %, 1 fW)."""
     res = []
     for j in job_pair:
@@ -139,5 +140,5 @@ def currents(items, job_pair, label):
         if not leakage.converged(p0, p1):
             raise ValueError(f"{label}: {kind} A={a} P={p} at {vr} V moved {p0:.6g} -> {p1:.6g} pW "
                              "under 10x tighter tolerances")
-        res.append(vals[0])
+        res.append((vals[0], max(abs(p1 - p0), leakage.NOMINAL["reltol"] * abs(p0)), vals[1]))
     return res

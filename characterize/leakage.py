@@ -23,21 +23,34 @@ from .cells import join_continuations
 
 # ngspice options of the two solves. gmin also sits across every diode element in ngspice (PSP
 # ignores it): at the default 1e-12 it adds 3 x gmin x V^2 = 33 pW to a kit antenna diode.
-NOMINAL = {"reltol": 1e-6, "vntol": 1e-12, "abstol": 1e-16, "gmin": 1e-18}
+NOMINAL = {"reltol": 1e-6, "vntol": 1e-12, "abstol": 1e-15, "gmin": 1e-18}
 TIGHT = {k: v / 10 for k, v in NOMINAL.items()}
 MOVE_REL, MOVE_ABS_PW = 0.01, 1e-3       # acceptance: 1 % or 1 fW
 
 MOS_RE = r"sg13_(hv|lv)_[np]mos"
 
 
+WIRE_MAX_OHM = 1e3    # extracted wiring (the largest in our kpex netlists: ~25 ohm of poly)
+
+
+def _ohms(tok):
+    import re
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|k|m|u)?(ohm)?", tok, re.I)
+    if not m:
+        raise ValueError(f"resistor value {tok!r} not understood")
+    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, None: 1}[
+        (m.group(2) or "").lower() or None]
+
+
 def dc_netlist(netlist_text, subckt):
-    """The netlist at DC: nodes joined by extracted resistors become one node (named after the
+    """The netlist at DC: nodes joined by extracted wire resistors (< WIRE_MAX_OHM) become one node (named after the
     port among them, if any) and capacitors go. Why: inside a node cluster joined by ohm and
     milliohm resistors (1-5 S) whose total conductance to the rest is a leaking device's
     (~1e-12 S), the cluster voltage is lost in round-off of the big conductances (measured:
     hvx_aoi21_1 A1&A2&!B, its pull-up stack node 1.8 mV apart between the two frames, 1.7 % in
     the current). What this drops is the leakage current's own IR drop in the wiring:
-    < 1 nA x 100 ohm = 1e-7 V, a relative change < 1e-5 of an exponential leakage current."""
+    < 1 nA x 1 kohm = 1e-6 V, a relative change < 1e-4 of an exponential leakage current.
+    Larger resistors (a device, not a wire) stay."""
     lines = join_continuations(netlist_text)
     parent = {}
 
@@ -56,7 +69,7 @@ def dc_netlist(netlist_text, subckt):
                 ports = [p for p in f[2:] if "=" not in p]
         elif f and f[0].upper() == ".ENDS":
             inside = False
-        elif inside and f and f[0][0] in "Rr":
+        elif inside and f and f[0][0] in "Rr" and _ohms(f[3]) < WIRE_MAX_OHM:
             parent[find(f[1])] = find(f[2])
     name = {}
     for p in ports:
@@ -71,7 +84,7 @@ def dc_netlist(netlist_text, subckt):
             inside = f[1] == subckt
         elif f and f[0].upper() == ".ENDS":
             inside = False
-        elif inside and f and f[0][0] in "RrCc":
+        elif inside and f and (f[0][0] in "Cc" or (f[0][0] in "Rr" and _ohms(f[3]) < WIRE_MAX_OHM)):
             continue
         elif inside and f and f[0][0] not in "*.":
             ln = " ".join([f[0]] + [name.get(find(t), find(t)) if "=" not in t and t in parent
@@ -155,20 +168,22 @@ def result(runs, state, vdd, label, has_path):
             raise ValueError(f"{label}: frames disagree: a {p['a'][0]:.6g} pW, b {p['b'][0]:.6g} pW")
         res = max(res, kcl)
         r["kcl_pW"] = kcl
-    r["resolution_pW"] = res
+    # No better than the solver's relative tolerance, whatever the two solves agreed to.
+    r["resolution_pW"] = max(res, NOMINAL["reltol"] * abs(val))
     if not has_path:
-        r["pW"], r["zero_reason"] = 0.0, "no DC path in the models"
+        r["pW"], r["zero_reason"] = 0.0, "no DC path between nodes at different potentials in the models"
     elif val <= res:
         raise ValueError(f"{label}: {val:.3g} pW not above its resolution {res:.3g} pW, "
                          "though the netlist has a DC path")
     return r
 
 
-def run(jobs, workdir, cache=True, workers=None, timeout=60):
+def run(jobs, workdir, cache=True, workers=None, timeout=60, cache_dir=None):
     """Run leakage jobs (runner.Job); unlike runner.run_all a failed solve is not an error here
     but a frame that does not count (result() decides): job.result is None and job.error says
-    why. A solve that needed ngspice's transient-op fallback or gmin/source stepping that failed
-    counts as failed."""
+    why. A solve that ended in ngspice's transient-op fallback counts as failed (it stops
+    without a converged Newton solve); one that converged by gmin or source stepping counts,
+    and its tighter twin says whether it holds."""
     import json
     import os
     import re
@@ -179,7 +194,7 @@ def run(jobs, workdir, cache=True, workers=None, timeout=60):
     from . import runner
 
     def one(job):
-        cpath = Path(workdir) / "cache" / f"{job.key()}.json"
+        cpath = Path(cache_dir or Path(workdir) / "cache") / f"{job.key()}.json"
         if cache and cpath.exists():
             job.result, job.error = json.loads(cpath.read_text()), None
             return
@@ -200,7 +215,8 @@ def run(jobs, workdir, cache=True, workers=None, timeout=60):
         log = r.stdout + r.stderr
         (d / "bench.log").write_text(log)
         bad = [ln for ln in log.splitlines()
-               if re.search(r"\berror\b|failed|transient op|singular|no convergence", ln, re.I)]
+               if re.search(r"\berror\b|solution failed|source stepping failed|transient op|"
+                            r"singular|no convergence", ln, re.I)]
         vals, missing = runner.parse(r.stdout, job.names)
         if r.returncode or bad or missing:
             job.error = f"rc={r.returncode} {'; '.join(bad[:2])} missing {missing} ({d})"
@@ -217,23 +233,25 @@ def run(jobs, workdir, cache=True, workers=None, timeout=60):
 
 # --- which nodes can carry DC current to which (from the netlist alone)
 
-def _gate_conducts():
-    """True when a kit hv MOS model card has a non-zero gate-current coefficient (PSP IGINVLW,
-    IGOVW, IGOVDW); read from the kit's parameter file at run time."""
+def _gate_conducts(family="hv"):
+    """True when a kit MOS model card of `family` has a non-zero gate-current coefficient (PSP
+    IGINVLW, IGOVW, IGOVDW); read from the kit's parameter file at run time (the hv cards: all 0;
+    the 1.2 V lv cards tunnel)."""
     import re
     from .bench import MODEL_DIR
-    text = (MODEL_DIR / "sg13g2_moshv_parm.lib").read_text()
+    path = MODEL_DIR / f"sg13g2_mos{family}_parm.lib"
+    text = path.read_text()
     vals = re.findall(r"\b(iginvlw|igovw|igovdw)\s*=\s*'?([-+0-9.eE]+)", text, re.I)
     if not vals:
-        raise ValueError(f"no gate-current parameters found in {MODEL_DIR / 'sg13g2_moshv_parm.lib'}")
+        raise ValueError(f"no gate-current parameters found in {path}")
     return any(float(x) != 0 for _, x in vals)
 
 
-def dc_components(netlist_text, subckt):
+def dc_components(netlist_text, subckt, family="hv"):
     """Union-find over the nodes of `subckt`: MOS drain-source and both junctions (drain-bulk,
     source-bulk), diodes, resistors conduct; capacitors never; gates only if the kit's model has
     gate current. Returns find(node)."""
-    gate = _gate_conducts()
+    gate = _gate_conducts(family)
     parent = {}
 
     def find(x):
@@ -269,10 +287,10 @@ def dc_components(netlist_text, subckt):
     return find
 
 
-def no_dc_path(netlist_text, subckt, levels):
+def no_dc_path(netlist_text, subckt, levels, family="hv"):
     """levels: {port: potential}. True when no two ports at different potentials share a DC
     component, i.e. the models give exactly zero static current."""
-    find = dc_components(netlist_text, subckt)
+    find = dc_components(netlist_text, subckt, family)
     seen = {}
     for port, v in levels.items():
         c = find(port)

@@ -31,10 +31,18 @@ def cell_text(name, info, d, corner, slews, loads):
         # No devices in the cell: nothing to leak (the kit writes 0 for its fill cells too).
         s.append("    cell_leakage_power : 0;")
     else:
-        low = [lk for lk in d["leakage"] if lk["below_resolution"]]
-        if low:
-            s.append(f"    /* {len(low)} state(s) below the simulator's resolution "
-                     f"(< {g(max(lk['resolution_pW'] for lk in low))} pW): written as 0 */")
+        # Standby leakage from characterize/leakage.py: each rail read as the reference node,
+        # resolution = the largest change under 10x tighter tolerances or between the frames.
+        zero = [lk for lk in d["leakage"] if lk.get("zero_reason")]
+        if zero:
+            s.append(f"    /* {len(zero)} state(s) written as 0: {zero[0]['zero_reason']} */")
+        res = [lk["resolution_pW"] for lk in d["leakage"] if not lk.get("zero_reason")]
+        if res:
+            s.append(f"    /* leakage resolution {g(max(res))} pW */")
+        if role == "antenna":
+            kit = sum(lk["kit_model_pW"] for lk in d["leakage"]) / len(d["leakage"])
+            s.append("    /* diode leakage from the junction models by area and perimeter; the kit's "
+                     f"dantenna/dpantenna cards give {g(kit)} pW (see the datasheet) */")
         s.append(f"    cell_leakage_power : {g(d['cell_leakage_pW'])};")
     if role in ("tap", "fill", "decap", "antenna"):
         s += ["    dont_touch : true;", "    dont_use : true;"]

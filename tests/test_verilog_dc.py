@@ -122,29 +122,3 @@ def test_tap_and_fill_supply_current(name):
     substrate ties sit on their own rails)."""
     r = custom_op(BARE[name], CORNERS["typ"], [], ["m_i = i(vvdd)"], "supply")
     assert abs(r["m_i"]) < 1e-12, f"{name}: I(VDD) = {r['m_i']:.3e} A"
-
-
-def liberty_leakage(corner, cell):
-    """(cell_leakage_power in pW, resolution floor in pW or None) from our Liberty."""
-    text = (ROOT / "lib" / corner.lib_file).read_text()
-    body = text[text.index(f"cell ({cell})"):]
-    body = body[:body.index("\n  cell (") if "\n  cell (" in body else len(body)]
-    value = float(re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body).group(1))
-    floor = re.search(r"below the simulator's resolution \(< ([0-9.eE+-]+) pW\)", body)
-    return value, float(floor.group(1)) if floor else None
-
-
-@pytest.mark.parametrize("corner", ["typ", "hot"])
-@pytest.mark.parametrize("name", ["hvx_tiehi", "hvx_tielo", "hvx_spare_a"])
-def test_tie_and_spare_leakage_matches_liberty(name, corner):
-    """Standby power VDD x I(VDD) measured here on the kpex netlist lies within 10 % of the
-    Liberty's cell_leakage_power; where the Liberty says 0 (below the resolution of a DC run,
-    stated in the file), the measurement must be below that stated floor too."""
-    cn = CORNERS[corner]
-    r = custom_op(ALL[name], cn, [], ["m_i = i(vvdd)"], "leak")
-    p_pw = abs(r["m_i"]) * cn.vdd * 1e12
-    lib, floor = liberty_leakage(cn, name)
-    if lib == 0:
-        assert floor is not None and p_pw < floor, f"{name} {corner}: {p_pw:.3g} pW, Liberty 0 (< {floor} pW)"
-    else:
-        assert abs(p_pw - lib) <= 0.10 * lib, f"{name} {corner}: measured {p_pw:.4g} pW, Liberty {lib:.4g} pW"

@@ -102,14 +102,78 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
   one model-evaluation thread (`set num_threads=1` after the kit's `.spiceinit`): with its
   default of a thread per core in every one of nproc parallel processes, one bench measured
   0.17 s alone and 21 s inside the run, and the library took 20 min instead of 26 s.
-- `docs/datasheets/<cell>.md`: function, pins, size, standby leakage per input state at 25 °C and
-  125 °C, a delay excerpt; decaps with fF/µm² and leakage per fF beside the kit's 1.2 V
-  `sg13g2_decap_4/_8` and `sg13g2_tiehi/_tielo` simulated the same way on the kit's netlists
-  (and the kit's own Liberty figure), all from the runs that made the Liberty.
+- `docs/datasheets/<cell>.md`: function, pins, size, standby leakage per input state at every
+  corner and the fast-hot worst case with its resolution, the NWell/substrate junction (per cell
+  and per tapped row), antenna diodes against the kit's diode cards, the kit's 1.2 V cell of the
+  same function measured by the same bench with the kit's Liberty figure beside it, a delay
+  excerpt; decaps with fF/µm² beside `sg13g2_decap_4/_8`; all from the runs that made the
+  Liberty. `docs/leakage.md`: the hvx-against-kit table below.
 
 Known limits of the Liberty: one side state per arc (no `when`/`sdf_cond` variants), no
-passive input power, ties without `driver_type`. Leakage below the round-off floor of a DC run
-(decaps, ties and the spare at 25 °C) is written as 0 with that floor in a comment.
+passive input power, ties without `driver_type`.
+
+## Standby leakage (`characterize/leakage.py`, `junction.py`, `standby.py`)
+
+- **Bench.** A supply current read at a node sitting at 3.3 V through milliohm wiring is lost in
+  floating-point round-off (steps of ~4e-15 A here), and inside a node joined by 1-5 S of wiring
+  to a ~1e-12 S leaking device the node voltage is lost the same way (measured: the pull-up stack
+  node of `hvx_aoi21_1` A1&A2&!B 1.8 mV apart between two solves, 1.7 % in the current). So each
+  state is solved twice, once with VSS as the reference (VSS = 0: current out at the low level)
+  and once with VDD (VDD = 0, VSS = -V: current in at the high level), on the extracted netlist
+  with its wire resistors (< 1 kΩ) merged and capacitors dropped (the leakage's own IR drop is
+  < 1e-6 V); each solve is repeated with reltol, vntol, abstol and gmin 10x tighter
+  (1e-6/1e-12/1e-15/1e-18 → /10). A frame counts when both its solves converged (no
+  transient-op fallback) and agree within max(1 %, 1 fW); frame VDD is used when it counts, and
+  when both count they must agree. Resolution of a state = the largest of those differences
+  (and no less than reltol x value), written in the Liberty and datasheets. 5 corners (typ,
+  slow, fast, hot, and fast-hot: mos_ff, 3.6 V, 125 °C, datasheets only), ~1000 ngspice runs,
+  about 25 s on 8 cores from nothing.
+- **Zeros.** A state is written 0 only when no conducting element (MOS channel and junctions,
+  diodes, resistors; gates when the kit's card has gate current: the hv cards have none, the
+  lv cards do) joins nodes at different potentials: decaps, the unloaded ties, `hvx_antn` with
+  DIODE low. The Liberty says so in a comment. A state with a path at or below its resolution
+  is an error.
+- **Diodes.** The kit's `dantenna` card gives the same current for any size (its breakdown
+  terms bv/ibv/nbv, ibv not scaled by area, cover the whole reverse range; 1492 pW at 3.3 V for
+  our 0.6 µm², as for 2.4 µm²), and ngspice adds gmin across each diode element. `hvx_antn`/
+  `hvx_antnp` are characterised instead from the junction itself through the kit's own junction
+  parameters: n+/p-substrate through the sg13_hv_nmos drain junction, p+/NWell through
+  sg13_hv_pmos (PSP JUNCAP2: area, STI-edge and gate-edge terms; the gate edge and a per-device
+  term with no geometry are extrapolated out), area and perimeter from the netlist. Each
+  datasheet has both figures and the reason. The antenna tool reports the leakage of what it
+  inserts (below).
+- **NWell.** Every cell's NWell (drawn, from the GDS by `characterize/nwell_geometry.py`) against
+  the substrate, through the kit's `ddnwpsub` card (the NWell-substrate junction of its
+  isolation box: area and perimeter terms; its capacitance-only corner element adds a
+  size-independent breakdown-tail current, subtracted like the diodes' per-device term). Not in
+  the Liberty (no extraction gives a well diode, and a cell's share depends on its neighbours);
+  per cell and per tapped row of N sites in each datasheet. At 125 °C it is large: a row of 77
+  sites leaks ~1.2 nW through the well, against ~149 pW for one `hvx_inv_1`.
+- **Independent check.** `checks/leak_bench.py` shares no code with `characterize/`: it reads
+  corner and netlists from the Liberty header, keeps every extracted R and C, and reads each
+  rail in its own frame. Every state a Liberty writes as 0 measures < 1 fW on it; `hvx_spare_a`
+  and each tie holding an `hvx_inv_1` input (a tie alone leaks 0 in the models) lie within 10 %
+  of the Liberty at typ and hot.
+
+hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this README by
+`tests/test_leakage.py`):
+
+| hvx cell | hvx typ 3.3 V 25 C (pW) | hvx hot 3.3 V 125 C (pW) | hvx fast-hot 3.6 V 125 C (pW) | kit cell | kit bench 1.2 V 25 C (pW) | kit Liberty 1.2 V 25 C (pW) | kit / hvx at 25 C |
+|---|---|---|---|---|---|---|---|
+| hvx_antn | 0.00887 | 0.301 | 0.328 | sg13g2_antennanp | 51 | 4.32 | 487x |
+| hvx_antnp | 0.00984 | 1.3 | 1.51 | sg13g2_antennanp | 51 | 4.32 | 439x |
+| hvx_aoi21_1 | 0.654 | 201 | 816 | sg13g2_a21oi_1 | 110 | 114 | 175x |
+| hvx_buf_1 | 1.16 | 298 | 1.26e+03 | sg13g2_buf_1 | 105 | 110 | 95x |
+| hvx_buf_2 | 1.73 | 447 | 1.89e+03 | sg13g2_buf_2 | 173 | 182 | 105x |
+| hvx_decap_4 | 0 | 0 | 0 | sg13g2_decap_4 | 396 | 396 | - (hvx 0) |
+| hvx_decap_8 | 0 | 0 | 0 | sg13g2_decap_8 | 803 | 791 | - (hvx 0) |
+| hvx_inv_1 | 0.58 | 149 | 629 | sg13g2_inv_1 | 60.1 | 63 | 109x |
+| hvx_inv_2 | 1.15 | 297 | 1.26e+03 | sg13g2_inv_2 | 120 | 126 | 109x |
+| hvx_inv_4 | 2.31 | 595 | 2.52e+03 | sg13g2_inv_4 | 241 | 252 | 109x |
+| hvx_nand2_1 | 0.576 | 149 | 625 | sg13g2_nand2_1 | 77.4 | 81.2 | 141x |
+| hvx_nor2_1 | 0.605 | 180 | 700 | sg13g2_nor2_1 | 79 | 82.9 | 137x |
+| hvx_tiehi | 0 | 0 | 0 | sg13g2_tiehi | 58 | 58.1 | - (hvx 0) |
+| hvx_tielo | 0 | 0 | 0 | sg13g2_tielo | 57.8 | 57.8 | - (hvx 0) |
 
 ## Checks (`make test`)
 
