@@ -159,6 +159,19 @@ def test_with_tool_the_same_net_passes(with_tool):
     assert cell_counts(with_tool)["hvx_antn"] == 1
 
 
+
+def test_with_tool_the_report_gives_the_leakage_cost(with_tool):
+    """The report prices what it inserted: per Liberty corner, hvx_antn's per-state figures as
+    the Liberty has them and the inserted count times the worse state."""
+    import leakage_cost
+    rep = report(with_tool)["leakage_cost"]
+    assert set(rep) == {p.stem for p in (ROOT / "lib").glob("hvx_*.lib")}
+    for stem, c in rep.items():
+        lib = leakage_cost.cell_leakage(ROOT / "lib" / f"{stem}.lib", "hvx_antn")
+        assert c["states"] == lib["states"] and set(c["states"]) == {"DIODE", "!DIODE"}
+        assert c["count"] == 1 and c["total_worst_pW"] == max(lib["states"].values())
+
+
 def test_with_tool_lvs_still_matches(with_tool):
     assert lvs_status(with_tool / "signoff") == "PASS"
 

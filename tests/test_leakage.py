@@ -251,3 +251,18 @@ def test_readme_states_leakage_against_the_kit():
 def test_kit_twins_cover_every_logic_cell():
     logic = [n for n, c in RES["cells"].items() if c["role"] == "logic"]
     assert set(logic) <= set(standby.KIT_TWINS)
+
+
+def test_antenna_tool_prices_inserted_diodes_from_the_liberty():
+    """tools/antenna/leakage_cost.py: per Liberty corner, count x the worse DIODE state of the
+    diode cell as lib/ has it; an unknown cell is an error naming the file."""
+    sys.path.insert(0, str(ROOT / "tools/antenna"))
+    import leakage_cost
+    c = leakage_cost.cost("hvx_antn", 3)
+    assert set(c) == {p.stem for p in LIB.values()}
+    for cn, p in LIB.items():
+        _total, states = leak_bench.liberty_leakage(p.read_text(), "hvx_antn")
+        assert c[p.stem]["states"] == states
+        assert c[p.stem]["total_worst_pW"] == pytest.approx(3 * max(states.values()))
+    with pytest.raises(leakage_cost.LeakageError, match="hvx_no_such"):
+        leakage_cost.cost("hvx_no_such", 1)

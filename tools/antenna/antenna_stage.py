@@ -11,7 +11,9 @@ HVX_ANTENNA_INSERT (0: report only). The stage
   2. for each net that needs a diode, places as many diode cells as the budget asks next to
      the net's worst gate (nearest free sites), connects them, updates the global route
      incrementally and re-runs the detailed router;
-  3. measures again, appends the after-table, fails if any net is still over budget, and
+  3. reports the standby leakage of what it inserted (tools/antenna/leakage_cost.py, per
+     Liberty corner);
+  4. measures again, appends the after-table, fails if any net is still over budget, and
      replaces 5_2_route.odb (the original kept as 5_2_route.pre_antenna.odb)."""
 import json
 import os
@@ -25,6 +27,7 @@ from openroad import Design, Tech
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import budget as bud          # noqa: E402
 import deck_rules             # noqa: E402
+import leakage_cost           # noqa: E402
 import lef_antenna            # noqa: E402
 
 
@@ -245,6 +248,8 @@ def main():
                                      f"{y / block.getDbUnitsPerMicron():g}) um" for i, n, x, y in placed]
     report.append(f"{len(placed)} {diode_name} inserted" + ("" if insert else " (insertion off)"))
     report.append("")
+    data["leakage_cost"] = leakage_cost.cost(diode_name, len(placed))
+    report += leakage_cost.lines(diode_name, data["leakage_cost"])
     after = measure(block, macros, lef_path, rules)
     text, still = table("After", after, rules, diode_area)
     report.append(text)
@@ -265,6 +270,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StageError, lef_antenna.LefError, deck_rules.RuleError) as e:
+    except (StageError, lef_antenna.LefError, deck_rules.RuleError, leakage_cost.LeakageError) as e:
         print(f"antenna_stage: ERROR: {e}", file=sys.stderr)
         sys.exit(1)
