@@ -76,8 +76,9 @@ def diode_section(name, res, cols, per):
          "through the sg13_hv_nmos drain junction, p+/NWell through sg13_hv_pmos; PSP JUNCAP2 with its "
          "SRH, trap-assisted and band-to-band terms). The kit's `dantenna`/`dpantenna` cards, simulated "
          "in the same bench, give the second figure: their breakdown terms (bv, ibv, nbv; ibv not scaled "
-         "by area) put the whole reverse range on the breakdown tail, so they give the same current for "
-         "any drawn size; they are not used.", "",
+         "by area) put the whole reverse range on the breakdown tail (dantenna gives the same current "
+         "for a 0.6 and a 2.4 um2 diode: tests/test_leakage.py), and ngspice adds gmin across each "
+         "diode element; they are not used for the Liberty.", "",
          "| Diode | Junction | Area (um2) | Perimeter (um) |", "|---|---|---|---|"]
     for d in ds:
         s.append(f"| {d['model']} ({d['anode']} - {d['cathode']}) | {d['kind']} | {f(d['area_um2'])} | "

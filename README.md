@@ -211,13 +211,26 @@ hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this READM
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
   forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
+- standby leakage (`tests/test_leakage.py`): every state at all five leakage corners converged
+  (10x tighter tolerances move it by at most 1 % or 1 fW) and above its resolution, or 0 with
+  no DC path; every Liberty 0 measures < 1 fW on the independent bench (`checks/leak_bench.py`);
+  a planted netlist leaking 3 pW through milliohm rails (`tests/cases/hvx_case_leak3p.spice`)
+  measures 3.00 pW on both benches and a 0 for it is caught; a bench with ngspice's default
+  options on `hvx_antnp` moves by more than 1 % and is refused; planted diodes of 1x and 4x area
+  scale as their area and perimeter say through the junction models, and the kit's `dantenna`
+  card (same current for both) fails that check; `hvx_antn`'s Liberty figure is its area and
+  perimeter times the unit currents; `hvx_spare_a`, and each tie holding an `hvx_inv_1` input,
+  within 10 % of the Liberty at typ and hot on the independent bench with kpex parasitics;
+  every datasheet has the typ, hot, fast-hot and well-junction lines; the README table equals
+  `docs/leakage.md`; the antenna tool's leakage cost equals the Liberty's figures;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
 - the block `ctrl33` flows to merged GDS with every cell of the library placed at least once,
   the kit's DRC (maximal deck, `--antenna`) finds nothing, its LVS passes, OpenSTA reports both
   corners; `antenna_demo` fails Ant.b without the antenna tool and passes DRC and LVS with it;
-  the tool's figures match hand computations, and its bad input is an error (`tests/test_antenna.py`).
+  the tool's figures match hand computations, its report prices the inserted diodes' leakage
+  from the Liberty, and its bad input is an error (`tests/test_antenna.py`).
 
 ## The block (`flow/`, `make flow`, `make flow-signoff`)
 
@@ -260,7 +273,11 @@ max(Ant.g, PDarea) / ANTENNADIFFAREA(hvx_antn) diode cells (at least one, enough
 strict `>` of Ant.g) on the free sites nearest its worst gate, connected, global route updated
 incrementally and the detailed router re-run; then every net is measured again. The report
 (`build/flow/<tag>/reports/.../antenna_budget.txt`, `.json`) lists every net's gate, diffusion
-and Vn area, PDarea, worst metal and via ratio with the rule that applies, before and after.
+and Vn area, PDarea, worst metal and via ratio with the rule that applies, before and after,
+and the standby leakage of the diode cells it inserted (`leakage_cost.py`: per Liberty corner,
+the cell's figure in each DIODE state and the count times the worse one; with `hvx_antn`'s
+junction-model figures one diode costs 0.018 pW at typ and 0.60 pW at hot, where the kit's
+diode card would have said 1.5 nW and 8.4 nW).
 A LEF input without ANTENNAGATEAREA, an output without ANTENNADIFFAREA, a cell missing from the
 LEF, an unknown diode cell or one that is not a CORE ANTENNACELL, a missing deck rule: each an
 error naming the file (and line), and the routed database is left untouched.

@@ -25,7 +25,7 @@ From `characterize/leakage.py` on the netlist above: each rail's current read in
 
 ## Diode leakage: junction model against the kit's diode cards
 
-The figures above (and in the Liberty) come from the junction itself, by area and perimeter, through the kit's own junction parameters (`characterize/junction.py`: n+/p-substrate through the sg13_hv_nmos drain junction, p+/NWell through sg13_hv_pmos; PSP JUNCAP2 with its SRH, trap-assisted and band-to-band terms). The kit's `dantenna`/`dpantenna` cards, simulated in the same bench, give the second figure: their breakdown terms (bv, ibv, nbv; ibv not scaled by area) put the whole reverse range on the breakdown tail, so they give the same current for any drawn size; they are not used.
+The figures above (and in the Liberty) come from the junction itself, by area and perimeter, through the kit's own junction parameters (`characterize/junction.py`: n+/p-substrate through the sg13_hv_nmos drain junction, p+/NWell through sg13_hv_pmos; PSP JUNCAP2 with its SRH, trap-assisted and band-to-band terms). The kit's `dantenna`/`dpantenna` cards, simulated in the same bench, give the second figure: their breakdown terms (bv, ibv, nbv; ibv not scaled by area) put the whole reverse range on the breakdown tail (dantenna gives the same current for a 0.6 and a 2.4 um2 diode: tests/test_leakage.py), and ngspice adds gmin across each diode element; they are not used for the Liberty.
 
 | Diode | Junction | Area (um2) | Perimeter (um) |
 |---|---|---|---|
