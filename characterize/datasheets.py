@@ -62,6 +62,17 @@ def leakage_section(name, res, row):
     s.append("")
     if info["role"] == "antenna":
         s += diode_section(name, res, cols, per)
+    if info["role"] == "tie" and len(info["outputs"]) == 1 and "hvx_inv_1" in L["corners"][cols[0][0]]:
+        # A tie alone has no DC path; what it costs in use is the gate it holds.
+        held = "A" if all(fn == "1" for fn in info["functions"].values()) else "!A"
+        inv = {cn: next(x for x in L["corners"][cn]["hvx_inv_1"]["leakage"] if x["when"] == held)
+               for cn, _ in cols}
+        s += [f"Holding one hvx_inv_1 input ({held}), its use: the pair leaks what the inverter "
+              "leaks in that state (checked with the wiring on the independent bench, "
+              "`tests/test_leakage.py`), in pW:", "",
+              "| | " + " | ".join(col_head(res, cn, lab) for cn, lab in cols) + " |",
+              "|---" * (len(cols) + 1) + "|",
+              f"| {name} + hvx_inv_1 ({held}) | " + " | ".join(f(inv[cn]["pW"]) for cn, _ in cols) + " |", ""]
     s += nwell_section(name, res, row, cols, per)
     s += kit_twin_section(name, res)
     return s

@@ -16,16 +16,34 @@ from .runner import CharError, Job
 
 NWELL_JSON = ROOT / "build/nwell.json"
 ROW_JSON = ROOT / "build/row.json"
-# Our cell -> the kit's cell of the same function, and our pin -> its pin.
-KIT_TWINS = {
-    "hvx_inv_1": ("sg13g2_inv_1", {}), "hvx_inv_2": ("sg13g2_inv_2", {}),
-    "hvx_inv_4": ("sg13g2_inv_4", {}), "hvx_buf_1": ("sg13g2_buf_1", {}),
-    "hvx_buf_2": ("sg13g2_buf_2", {}), "hvx_nand2_1": ("sg13g2_nand2_1", {}),
-    "hvx_nor2_1": ("sg13g2_nor2_1", {}), "hvx_aoi21_1": ("sg13g2_a21oi_1", {"B": "B1"}),
+# Our cell -> the kit's cell of the same function, and our pin -> its pin, where the names
+# differ; any other hvx_<x> is paired with sg13g2_<x> when the kit has it with the same pins
+# (kit_twins()).
+KIT_TWIN_NAMES = {
+    "hvx_aoi21_1": ("sg13g2_a21oi_1", {"B": "B1"}),
     "hvx_tiehi": ("sg13g2_tiehi", {"HI": "L_HI"}), "hvx_tielo": ("sg13g2_tielo", {"LO": "L_LO"}),
-    "hvx_decap_4": ("sg13g2_decap_4", {}), "hvx_decap_8": ("sg13g2_decap_8", {}),
     "hvx_antn": ("sg13g2_antennanp", {"DIODE": "A"}), "hvx_antnp": ("sg13g2_antennanp", {"DIODE": "A"}),
 }
+
+
+def kit_twins(cells):
+    """{hvx cell: (kit cell, {our pin: its pin})} for every cell with a kit cell of its function."""
+    from .char import KIT_CDL
+    kit_text = KIT_CDL.read_text()
+    out = {}
+    for c in cells:
+        if c.name in KIT_TWIN_NAMES:
+            out[c.name] = KIT_TWIN_NAMES[c.name]
+            continue
+        if c.role in ("tap", "fill"):
+            continue        # no devices on either side
+        kit = "sg13g2_" + c.name[len("hvx_"):]
+        m = re.search(rf"^\.SUBCKT {kit} (.*)$", kit_text, re.M)
+        if m and sorted(m.group(1).split()) == sorted(c.ports):
+            out[c.name] = (kit, {})
+    return out
+
+
 UNITS = [("n+/psub", 1.0, 0.0), ("n+/psub", 0.0, 1.0), ("p+/nwell", 1.0, 0.0),
          ("p+/nwell", 0.0, 1.0), ("nwell/psub", 1.0, 0.0), ("nwell/psub", 0.0, 1.0)]
 
@@ -86,8 +104,9 @@ def plan(cells, corners):
         items += [("nwell/psub", site["area_um2"], site["row_perim_um"], corner.vdd),
                   ("nwell/psub", 0.0, 2 * site["height_um"], corner.vdd)]
         p["junction"][cn] = (items, junction.jobs(items, corner, "all"))
+    p["twins"] = kit_twins(cells)
     for cn, corner in KIT_LV.items():
-        for ours, (kit, _pins) in sorted(KIT_TWINS.items()):
+        for ours, (kit, _pins) in sorted(p["twins"].items()):
             if any(k[1] == kit and k[0] == cn for k in p["kit"]):
                 continue
             net, ports, ins = kit_cell(kit)
@@ -124,17 +143,18 @@ def _state_result(cn, name, st, js, vdd, netlist_text, subckt, family="hv"):
     return r, m
 
 
-def kit_liberty():
+def kit_liberty(twins):
     """{kit cell: {"cell_pW", "states": {when without the output terms: pW}, "lib"}} from the
     kit's typ Liberty, for every kit twin."""
     from .char import KIT_LIB
     text = KIT_LIB.read_text()
     out = {}
-    for kit, _pins in KIT_TWINS.values():
-        m = re.search(rf"cell \({kit}\) \{{(.*?)\n    pin \(", text, re.S)
-        if not m:
+    for kit, _pins in twins.values():
+        at = text.find(f"cell ({kit})")
+        if at < 0:
             raise CharError(f"{kit} not in {KIT_LIB}")
-        body = m.group(1)
+        end = text.find("\n  cell (", at + 1)
+        body = text[at:end if end > 0 else len(text)]
         states = {}
         for v, w in re.findall(r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : \"([^\"]*)\";", body):
             _net, _ports, ins = kit_cell(kit)
@@ -150,7 +170,7 @@ def collect(p, cells):
     "junction": {cn: {...}}, "nwell": geometry}."""
     geo = nwell_geometry()
     out = {"corners": {}, "kit": {}, "junction": {}, "nwell_geometry": geo,
-           "kit_liberty": kit_liberty(), "kit_twins": KIT_TWINS,
+           "kit_liberty": kit_liberty(p["twins"]), "kit_twins": p["twins"],
            "tolerances": {"nominal": leakage.NOMINAL, "tight": leakage.TIGHT,
                           "move_rel": leakage.MOVE_REL, "move_abs_pW": leakage.MOVE_ABS_PW}}
     errors = []

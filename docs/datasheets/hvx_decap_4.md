@@ -40,7 +40,7 @@ The same leakage bench on the kit's own CDL (sg13g2_decap_4, `cornerMOSlv.lib`, 
 
 | Inputs (sg13g2_decap_4) | sg13g2_decap_4 bench typ 1.2 V 25 C | sg13g2_decap_4 bench hot 1.2 V 125 C | sg13g2_decap_4 Liberty typ | hvx_decap_4 typ 3.3 V 25 C |
 |---|---|---|---|---|
-| (no inputs) | 396 | 713 | 603 | 0 (no DC path) |
+| (no inputs) | 396 | 713 | - | 0 (no DC path) |
 | mean | 396 | 713 | 396 | 0 |
 
 ## Capacitance

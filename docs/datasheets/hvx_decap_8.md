@@ -40,7 +40,7 @@ The same leakage bench on the kit's own CDL (sg13g2_decap_8, `cornerMOSlv.lib`, 
 
 | Inputs (sg13g2_decap_8) | sg13g2_decap_8 bench typ 1.2 V 25 C | sg13g2_decap_8 bench hot 1.2 V 125 C | sg13g2_decap_8 Liberty typ | hvx_decap_8 typ 3.3 V 25 C |
 |---|---|---|---|---|
-| (no inputs) | 803 | 1.45e+03 | 603 | 0 (no DC path) |
+| (no inputs) | 803 | 1.45e+03 | - | 0 (no DC path) |
 | mean | 803 | 1.45e+03 | 791 | 0 |
 
 ## Capacitance

@@ -22,6 +22,12 @@ From `characterize/leakage.py` on the netlist above: each rail's current read in
 | mean (cell_leakage_power) | 0 | 0 | 0 | 0 | 0 |
 | resolution | exact 0 | exact 0 | exact 0 | exact 0 | exact 0 |
 
+Holding one hvx_inv_1 input (A), its use: the pair leaks what the inverter leaks in that state (checked with the wiring on the independent bench, `tests/test_leakage.py`), in pW:
+
+| | typ 3.3 V 25 C | slow 3 V 125 C | fast 3.6 V -40 C | hot 3.3 V 125 C | fast-hot (worst case) 3.6 V 125 C |
+|---|---|---|---|---|---|
+| hvx_tiehi + hvx_inv_1 (A) | 0.92 | 68.1 | 7.62 | 200 | 696 |
+
 ## NWell/substrate junction
 
 The NWell under the PMOS strip (drawn 4.56 um2, perimeter 9.22 um alone; in a row the edges on the cell's sides merge with its neighbours', leaving 2.88 um) is reverse biased by VDD against the substrate. Its leakage from the kit's NWell-substrate junction model (`ddnwpsub` in the kit's diodes.lib, area and perimeter terms; `characterize/junction.py`):
