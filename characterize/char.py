@@ -24,7 +24,9 @@ from characterize.runner import CharError, Job, run_all  # noqa: E402
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CDL = PDK / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 KIT_LIB = PDK / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_REF_CELLS = ["sg13g2_decap_4", "sg13g2_decap_8", "sg13g2_tiehi", "sg13g2_tielo"]
+# Decap capacitance of the kit's cells (their leakage, and every other kit cell's, comes from
+# the leakage bench in standby.py).
+KIT_REF_CELLS = ["sg13g2_decap_4", "sg13g2_decap_8"]
 AC_FREQ = 1e6     # Hz; far below any RC corner of a decap, so |Im I| = 2 pi f C
 
 

@@ -2,7 +2,6 @@
 computed from a named ngspice measurement; a value that makes no physical sense is an error."""
 import math
 
-from .cells import evaluate, when
 from .runner import CharError
 
 # Table axes (ns, pF). The x1 cells' input pins measure ~4.5-5 fF (inv_4: ~19 fF), so 1 fF is
@@ -49,27 +48,6 @@ def arc_point(m, sense, vdd, load, label):
         "rise_power": (e_rise - cv2) * 1e12, "fall_power": e_fall * 1e12,   # pJ
         "cin_rise": -m["m_qin1"] / vdd * 1e12, "cin_fall": m["m_qin2"] / vdd * 1e12,  # pF
     }
-
-
-def leakage(m, state, vdd, outputs, functions, label):
-    """Static power (pW) delivered by all sources, and the simulator's resolution for it (pW).
-    Checks the outputs against the function."""
-    for o in outputs:
-        v = m[f"m_v_{o.lower()}"]
-        want = evaluate(functions[o], state) * vdd
-        if abs(v - want) > LOGIC_FRAC * vdd:
-            raise CharError(f"{label}: output {o}={v:.4g} V in state {when(state) or '-'}, "
-                            f"function {functions[o]} says {want:g} V")
-    p = -vdd * m["m_ivdd"]
-    residual = m["m_ivdd"] + m["m_ivss"]
-    for pin, val in state.items():
-        p += -(val * vdd) * m[f"m_iin_{pin.lower()}"]
-        residual += m[f"m_iin_{pin.lower()}"]
-    # The source currents must sum to zero (KCL); what is left over is round-off, and a power
-    # no larger than twice that times VDD cannot be told from zero. Cells with no DC path in the
-    # models (decaps, unloaded ties) land there; they are reported as 0 and flagged.
-    res = max(2 * abs(residual) * vdd, 1e-16 * vdd) * 1e12
-    return p * 1e12, res
 
 
 SIMPSON = (0.0, 0.5, 1.0)   # bias points (fractions of VDD) for charge from C(V)

@@ -15,7 +15,7 @@ from helpers import ROOT
 
 sys.path.insert(0, str(ROOT))
 import leak_bench  # noqa: E402  (checks/, on the path through helpers)
-from characterize import junction, leakage, standby  # noqa: E402
+from characterize import junction, leakage  # noqa: E402
 from characterize.corners import CORNERS, LEAK_CORNERS  # noqa: E402
 from characterize.runner import Job  # noqa: E402
 
