@@ -2,22 +2,26 @@
 
 Why not simply VDD x I(VDD) in one operating point: the supply current of an extracted netlist is
 the sum of currents through milliohm rail resistors whose nodes sit at 3.3 V; their voltage
-differences are quantised at 3.3 V x 2^-52 ~ 7e-16 V, i.e. ~0.1-0.7 pA of current, whatever
-abstol says. So each rail is read in an operating point where that rail is the reference:
+differences are lost in floating-point round-off (measured steps ~4e-15 A), whatever abstol
+says; and inside any node joined by 1-5 S of wiring to a ~1e-12 S leaking device the node
+voltage is lost the same way (dc_netlist()). So the wiring is merged (dc_netlist) and each rail
+is read in an operating point where that rail is the reference (bench()):
 
-  frame A: VSS = 0, VDD = V       -> current into VSS and into the inputs held low
-  frame B: VDD = 0, VSS = -V      -> current out of VDD and out of the inputs held high
+  frame a: VSS = 0, VDD = V       -> current into VSS and into the inputs held low
+  frame b: VDD = 0, VSS = -V      -> current out of VDD and out of the inputs held high
 
-Both frames are the same circuit shifted by V (the models see only differences), so the power
-V x I(in at the high level) (frame B) must equal V x I(out at the low level) (frame A): their
-difference is the KCL closure. Both frames are then solved again with every tolerance 10x
-tighter; the resolution of a state is the largest of those differences, and a state whose value
-moves by more than max(1 %, 1 fW) is an error (converged()).
+Both frames are the same circuit shifted by V (the models see only differences), so
+V x I(in at the high level) (frame b) must equal V x I(out at the low level) (frame a). Every
+solve is repeated with every tolerance 10x tighter; a frame counts when both its solves
+converged and agree within max(1 %, 1 fW) (converged()); the resolution of a state is the
+largest difference seen (result()).
 
 A state with no DC path between nodes at different potentials (decaps, unloaded ties: only gates
 and zero-biased junctions between the rails) is exactly 0 in the models; no_dc_path() says so
 from the netlist, and the Liberty writes 0 with that reason. A state with a path is never
 written as 0: a value at or below its resolution is an error."""
+import re
+
 from .bench import _pin_nodes, dut, header
 from .cells import join_continuations
 
@@ -34,7 +38,6 @@ WIRE_MAX_OHM = 1e3    # extracted wiring (the largest in our kpex netlists: ~25 
 
 
 def _ohms(tok):
-    import re
     m = re.fullmatch(r"([-+0-9.eE]+)(meg|k|m|u)?(ohm)?", tok, re.I)
     if not m:
         raise ValueError(f"resistor value {tok!r} not understood")
@@ -186,7 +189,6 @@ def run(jobs, workdir, cache=True, workers=None, timeout=60, cache_dir=None):
     and its tighter twin says whether it holds."""
     import json
     import os
-    import re
     import subprocess
     import shutil
     from concurrent.futures import ThreadPoolExecutor
@@ -237,7 +239,6 @@ def _gate_conducts(family="hv"):
     """True when a kit MOS model card of `family` has a non-zero gate-current coefficient (PSP
     IGINVLW, IGOVW, IGOVDW); read from the kit's parameter file at run time (the hv cards: all 0;
     the 1.2 V lv cards tunnel)."""
-    import re
     from .bench import MODEL_DIR
     path = MODEL_DIR / f"sg13g2_mos{family}_parm.lib"
     text = path.read_text()
@@ -263,7 +264,6 @@ def dc_components(netlist_text, subckt, family="hv"):
 
     def union(a, b):
         parent[find(a)] = find(b)
-    import re
     inside = False
     for ln in join_continuations(netlist_text):
         f = ln.split()
