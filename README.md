@@ -302,6 +302,7 @@ and the LEFs.
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 20.3 s (8 cores), 72.9 s (2 cores) |
 | characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 31 s (8 cores), 153 s (2 cores); 1193 s before each ngspice was held to one thread |
+| the same with the standby-leakage benches (2254 runs: 1006 of them leakage, five corners, frames, 10x tighter re-solves, the kit's twins) | `make bench` | 119 s and 160 s on 8 cores shared with other jobs (load average 22-35; not measured unloaded); leakage alone 50 s at load 33 (2026-12-16) |
 | ctrl33, Verilog to merged GDS with the antenna stage | `make -f flow/flow.mk flow` | 121 s (8 cores), 182 s (2 cores) |
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
