@@ -126,8 +126,8 @@ passive input power, ties without `driver_type`.
   transient-op fallback) and agree within max(1 %, 1 fW); frame VDD is used when it counts, and
   when both count they must agree. Resolution of a state = the largest of those differences
   (and no less than reltol x value), written in the Liberty and datasheets. 5 corners (typ,
-  slow, fast, hot, and fast-hot: mos_ff, 3.6 V, 125 °C, datasheets only), ~1000 ngspice runs,
-  about 25 s on 8 cores from nothing.
+  slow, fast, hot, and fast-hot: mos_ff, 3.6 V, 125 °C, datasheets only), ~1000 ngspice runs
+  (50 s on 8 cores shared at load 33; see Measured).
 - **Zeros.** A state is written 0 only when no conducting element (MOS channel and junctions,
   diodes, resistors; gates when the kit's card has gate current: the hv cards have none, the
   lv cards do) joins nodes at different potentials: decaps, the unloaded ties, `hvx_antn` with
