@@ -75,6 +75,8 @@ test: all
 
 # The OpenROAD block (flow/): make flow, make flow-signoff.
 include flow/flow.mk
+# The same block hardened with LibreLane (flow/librelane/): make librelane, make librelane-signoff.
+include flow/librelane/librelane.mk
 
 clean:
 	rm -rf build

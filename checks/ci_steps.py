@@ -23,6 +23,7 @@ STEPS = [  # (step, what it checks, test files)
      ["test_char.py", "test_verilog_dc.py", "test_sta_path.py"]),
     ("damage", "damaged copies caught", ["test_damage.py"]),
     ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
+    ("librelane", "ctrl33 hardened with LibreLane, kit DRC and LVS", ["test_librelane.py"]),
 ]
 
 

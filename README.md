@@ -181,6 +181,72 @@ and are said in its `config.mk`: no port buffers (so the inverter of the power-d
 sized up), and placement by wirelength only (timing-driven placement aborts with RSZ-2008,
 "wire step options empty", an OpenROAD internal error on the strip's long nets).
 
+## The block in LibreLane (`flow/librelane/`, `make librelane`, `make librelane-signoff`)
+
+hvx is also a LibreLane standard-cell library (SCL) of the kit's `ihp-sg13g2`. LibreLane finds an
+SCL only as `$PDK_ROOT/<pdk>/libs.tech/librelane/<scl>/config.tcl`, so `make librelane-pdk` lays out
+`build/librelane/pdk/ihp-sg13g2/` (`flow/librelane/pdk_root.py`): every file and folder of the kit
+linked as it is (its `libs.tech/librelane/config.tcl` included: nothing copied), and
+
+- `libs.tech/librelane/hvx/config.tcl` → `flow/librelane/hvx/config.tcl`, the SCL: Liberty typ,
+  slow, fast (corners `nom_typ_3p30V_25C` …), the kit's tech LEF, `lib/hvx_tech.lef` + `lib/hvx.lef`,
+  `build/gds/hvx.gds`, `lib/hvx.v`, `cells/*.cdl`, SITE `hvxSite`, VDD/VSS at 3.3 V, ties, buffer,
+  fills, taps, the diode cell, routing Metal2–Metal5, the ORFS platform's `pdn.tcl` as `PDN_CFG`;
+- written from the ORFS platform, so that one source serves both flows: `tracks.info` (from
+  `make_tracks.tcl`), `synth_exclude.cells` / `pnr_exclude.cells` (its `DONT_USE_CELLS`), `row.tcl`
+  (rail width off `lib/hvx.lef`, `FP_TAPCELL_DIST` off `build/row.json`);
+- `libs.ref/hvx/` linking the views above (`verilog/hvx.v` is `lib/hvx.v` with each one-line
+  `specify … endspecify` split over lines: LibreLane strips specify blocks line by line before it
+  blackboxes the models, and swallowed the rest of the file).
+
+`flow/librelane/librelane_plugin_hvx.py` is a LibreLane plugin (any `librelane_plugin_*` module on
+`PYTHONPATH`) with the flow `HvxClassic`: LibreLane's Classic flow in which the ORFS platform's
+stage hooks run unchanged — `tapcell.tcl` (hvx_tapnp at the latch-up pitch, every row checked)
+and the design's post-tapcell hook, the design's pin constraints before `place_pins`, `decap.tcl`
+after detailed placement, and our antenna budget stage (`tools/antenna`) after detailed routing
+(OpenROAD's `repair_antennas` off, as in ORFS). The STA steps run LibreLane's `corner.tcl` through
+`steps/sta_corner.tcl`: the installed OpenSTA 3.1.0 defines `sta::set_scene` as a call to
+`set_scene_cmd`, which it does not have ("invalid command name \"set_scene_cmd\"" in every STA
+step); the shim maps it to `sta::set_cmd_scene`.
+
+LibreLane 3.0.17 from PyPI, pinned with its dependencies in `flow/librelane/requirements.txt`, in
+its own venv (`build/librelane-venv`: it pins click and klayout apart from ours). It uses the
+tools on `PATH` (OpenROAD, OpenSTA, Yosys with its Python, KLayout, Magic, Verilator), not Nix.
+
+To harden a design of your own with hvx:
+
+    make librelane-pdk                       # the PDK root with SCL hvx (after `make`)
+    PYTHONPATH=$PWD/flow/librelane build/librelane-venv/bin/librelane \
+      --manual-pdk --pdk-root build/librelane/pdk --pdk ihp-sg13g2 --scl hvx \
+      path/to/config.yaml                    # with `meta: {flow: HvxClassic}`
+
+`flow/librelane/ctrl33/config.yaml` is the example: it uses the ORFS block's Verilog, SDC, pin
+constraints and spares hook, and says for each setting what it mirrors in
+`flow/designs/ctrl33/config.mk` or why it differs. Two differ because LibreLane's defaults did
+not work here: `PL_OPTIMIZE_MIRRORING: false` (LibreLane mirrored 130 logic cells about Y; the
+kit's DRC then found 1389 CntB markers along every row boundary of the logic, the mirrored cells'
+tie contacts merging with the next row's into bars — a library finding, see below) and no
+slew/cap margin in repair (LibreLane's 20 % margins left typ at -0.52 ns). The plain `Classic` flow
+also runs with `--scl hvx` (taps at `FP_TAPCELL_DIST`, LibreLane's PDN), but only `HvxClassic` is
+tested.
+
+`make librelane` runs it for `LL_DESIGN` (default ctrl33) into `build/librelane/<design>/run`
+(`--force-run-dir`; LibreLane would otherwise write `runs/` beside the config). `make
+librelane-signoff` then signs off `run/final/gds/<design>.gds` as `flow/flow.mk` does the ORFS
+block: the kit's `run_drc.py --no_density --antenna` (maximal deck) and, on a CDL written by
+OpenROAD from the final database (`flow/librelane/write_cdl.tcl`: fills connected, `write_cdl
+-include_fillers` against `cells/*.cdl`), the kit's `run_lvs.py --run_mode=deep`.
+`tests/test_librelane.py` asserts DRC exit 0 with run_drc.py's "Passed" line and no marker, LVS
+exit 0 with "Netlists match" and status PASS, a block made only of hvx cells (taps, decaps,
+fills, spares, ties among them), the platform hooks' own reports (tap pitch, decaps placed,
+antenna report with nothing over budget), a PDK root of links plus the derived files only, and a
+malformed `make_tracks.tcl` named by file and line.
+
+Known limits: timing is gated at typ only (`TIMING_VIOLATION_CORNERS`), the corner both flows
+size at; at slow ctrl33 misses 4 ns in both flows (ORFS -0.60 ns, LibreLane -1.01 ns, from
+`run/final/metrics.json` `timing__setup__ws__corner:*`) — left as found. Magic's DRC, stream-out,
+XOR and Netgen LVS are off (the kit's KLayout decks are the sign-off); Magic writes the block's LEF.
+
 ## The antenna budget tool (`tools/antenna/`)
 
 `antenna_stage.py` runs under `openroad -python` on the routed database. For every signal net
