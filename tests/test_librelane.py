@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import ROOT, drc_categories, lvs_status
+from helpers import KLPY, ROOT, drc_categories, lvs_status
 
 WORK = ROOT / "build/librelane/ctrl33"
 RUN = WORK / "run"
@@ -106,7 +106,7 @@ def test_scl_views_follow_the_orfs_platform():
     dont_use = re.search(r"^export DONT_USE_CELLS\s*=\s*(.*)$", mk, re.M).group(1).split()
     assert (SCL / "synth_exclude.cells").read_text().split() == dont_use
     row = json.loads((ROOT / "build/row.json").read_text())
-    dist = float(re.search(r"FP_TAPCELL_DIST (\S+)", (SCL / "row.tcl").read_text()).group(1))
+    dist = float(re.search(r"FP_TAPCELL_DIST\) (\S+)", (SCL / "row.tcl").read_text()).group(1))
     assert dist * 2 <= row["tap_pitch_sites"] * row["site_um"] + 1e-9
 
 
@@ -116,3 +116,21 @@ def test_bad_tracks_file_names_file_and_line(tmp_path):
     with pytest.raises(SystemExit) as e:
         pdk_root.tracks_info(bad)
     assert f"{bad}:2:" in str(e.value)
+
+
+def test_lvs_verdict_catches_a_missing_instance(signoff, tmp_path):
+    """The same LVS on a netlist without the power-down inverter (hvx_inv_4 on ana_pd_n) does
+    not pass: run_lvs.py exits 0 on a mismatch, so the match line must be absent and status FAIL."""
+    cdl = (signoff / "ctrl33.cdl").read_text().splitlines(keepends=True)
+    cut = [l for l in cdl if l.startswith("X") and l.split()[-1] == "hvx_inv_4"]
+    assert cut, "no hvx_inv_4 instance in the block's CDL"
+    bad = tmp_path / "ctrl33.cdl"
+    bad.write_text("".join(l for l in cdl if l is not cut[0]))
+    run_dir = tmp_path / "lvs"
+    r = subprocess.run([KLPY, str(KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"),
+                        f"--layout={next((RUN / 'final/gds').glob('ctrl33.gds'))}", f"--netlist={bad}",
+                        "--topcell=ctrl33", f"--run_dir={run_dir}", "--run_mode=deep"],
+                       capture_output=True, text=True, timeout=900)
+    (tmp_path / "lvs.log").write_text(r.stdout + r.stderr)
+    assert "Congratulations! Netlists match." not in r.stdout + r.stderr
+    assert lvs_status(tmp_path) == "FAIL", lvs_status(tmp_path)

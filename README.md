@@ -16,6 +16,11 @@ Needs what the `chip` machine has: `$PDK_ROOT` with `ihp-sg13g2`, g++ 12, cmake,
 Python 3.11 as `python3`, KLayout with its Python at `$PYTHON_EXE` (for the kit's `run_drc.py`).
 `make rules` prints every rule the generator uses, its value and the deck file:line it came from.
 
+Using hvx in a block: with ORFS through the platform `flow/platform/hvx` (`PLATFORM_DIR`, see
+"The block"), with LibreLane as the SCL `hvx` of `ihp-sg13g2` and the flow `HvxClassic` (see "The
+block in LibreLane"); `make flow-signoff` and `make librelane-signoff` harden and sign off ctrl33
+with each.
+
 ## Tree
 
 | folder | stage |
@@ -154,6 +159,9 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   the kit's DRC (maximal deck, `--antenna`) finds nothing, its LVS passes, OpenSTA reports both
   corners; `antenna_demo` fails Ant.b without the antenna tool and passes DRC and LVS with it;
   the tool's figures match hand computations, and its bad input is an error (`tests/test_antenna.py`).
+- the same block hardened with LibreLane (flow `HvxClassic`, SCL `hvx`): the kit's DRC (maximal
+  deck, `--antenna`) exits 0 with no marker, its LVS matches, and the same LVS on a netlist missing
+  one instance fails (`tests/test_librelane.py`).
 
 ## The block (`flow/`, `make flow`, `make flow-signoff`)
 
@@ -289,6 +297,8 @@ and the LEFs.
 | characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 31 s (8 cores), 153 s (2 cores); 1193 s before each ngspice was held to one thread |
 | ctrl33, Verilog to merged GDS with the antenna stage | `make -f flow/flow.mk flow` | 121 s (8 cores), 182 s (2 cores) |
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
+| ctrl33 with LibreLane, Verilog to GDS (flow HvxClassic) | `make librelane` | 197 s (8 cores shared with other jobs, load average ~40) (2026-12-16) |
+| ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134 s / 11 s (same machine, same load) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
@@ -304,6 +314,7 @@ and the LEFs.
 | characterisation | Liberty read by OpenSTA, complete, re-simulated; Verilog against ngspice; DC bounds; STA on a path | 11.5 | 17.1 | 65 |
 | damage | damaged copies caught (table printed at the end) | 75.6 | 322.6 | 4 |
 | flow | ctrl33: every cell used, kit DRC with antenna, LVS, STA typ and slow, the antenna tool's report; antenna_demo with and without the tool; the tool's arithmetic and bad input | 311.5 | 578.9 | 41 |
+| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, the PDK root | 348 (load ~40, not a clean clone) | — | 8 |
 
 Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup slack +0.44 ns at
 typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
