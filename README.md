@@ -234,9 +234,9 @@ constraints and spares hook, and says for each setting what it mirrors in
 not work here: `PL_OPTIMIZE_MIRRORING: false` (LibreLane mirrored 130 logic cells about Y; the
 kit's DRC then found 1389 CntB markers along every row boundary of the logic, the mirrored cells'
 tie contacts merging with the next row's into bars — a library finding, see below) and no
-slew/cap margin in repair (LibreLane's 20 % margins left typ at -0.52 ns). The plain `Classic` flow
-also runs with `--scl hvx` (taps at `FP_TAPCELL_DIST`, LibreLane's PDN), but only `HvxClassic` is
-tested.
+slew/cap margin in repair (LibreLane's 20 % margins left typ at -0.52 ns). The SCL also gives
+LibreLane's own steps what they ask for (`FP_TAPCELL_DIST`, `PDN_RAIL_WIDTH`), but only
+`HvxClassic` has been run and is tested; the plain `Classic` flow with `--scl hvx` has not.
 
 `make librelane` runs it for `LL_DESIGN` (default ctrl33) into `build/librelane/<design>/run`
 (`--force-run-dir`; LibreLane would otherwise write `runs/` beside the config). `make
