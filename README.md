@@ -297,8 +297,8 @@ and the LEFs.
 | characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 31 s (8 cores), 153 s (2 cores); 1193 s before each ngspice was held to one thread |
 | ctrl33, Verilog to merged GDS with the antenna stage | `make -f flow/flow.mk flow` | 121 s (8 cores), 182 s (2 cores) |
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
-| ctrl33 with LibreLane, Verilog to GDS (flow HvxClassic) | `make librelane` | 197 s (8 cores shared with other jobs, load average ~40) (2026-12-16) |
-| ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134 s / 11 s (same machine, same load) |
+| ctrl33 with LibreLane, Verilog to GDS (flow HvxClassic) | `make librelane` | 197 s and 205 s (8 cores shared with other jobs, load average 24-40) (2026-12-16) |
+| ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134-155 s / 11-12 s (same machine, same load) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
@@ -314,7 +314,7 @@ and the LEFs.
 | characterisation | Liberty read by OpenSTA, complete, re-simulated; Verilog against ngspice; DC bounds; STA on a path | 11.5 | 17.1 | 65 |
 | damage | damaged copies caught (table printed at the end) | 75.6 | 322.6 | 4 |
 | flow | ctrl33: every cell used, kit DRC with antenna, LVS, STA typ and slow, the antenna tool's report; antenna_demo with and without the tool; the tool's arithmetic and bad input | 311.5 | 578.9 | 41 |
-| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, the PDK root | 348 (load ~40, not a clean clone) | — | 8 |
+| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, the PDK root | 389.2 (in `make test` in the work tree, machine shared, load ~24; not a clean clone) | — | 8 |
 
 Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup slack +0.44 ns at
 typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
