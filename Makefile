@@ -91,6 +91,8 @@ release: $(VENV)/.done
 
 # The OpenROAD block (flow/): make flow, make flow-signoff.
 include flow/flow.mk
+# The same block hardened with LibreLane (flow/librelane/): make librelane, make librelane-signoff.
+include flow/librelane/librelane.mk
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ STEPS = [  # (step, what it checks, test files)
      ["test_char.py", "test_cache_key.py", "test_verilog_dc.py", "test_sta_path.py", "test_leakage.py"]),
     ("damage", "damaged copies caught", ["test_damage.py"]),
     ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
+    ("librelane", "ctrl33 hardened with LibreLane, kit DRC and LVS", ["test_librelane.py"]),
 ]
 
 

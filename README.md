@@ -16,6 +16,11 @@ Needs what the `chip` machine has: `$PDK_ROOT` with `ihp-sg13g2`, g++ 12, cmake,
 Python 3.11 as `python3`, KLayout with its Python at `$PYTHON_EXE` (for the kit's `run_drc.py`).
 `make rules` prints every rule the generator uses, its value and the deck file:line it came from.
 
+Using hvx in a block: with ORFS through the platform `flow/platform/hvx` (`PLATFORM_DIR`, see
+"The block"), with LibreLane as the SCL `hvx` of `ihp-sg13g2` and the flow `HvxClassic` (see "The
+block in LibreLane"); `make flow-signoff` and `make librelane-signoff` harden and sign off ctrl33
+with each.
+
 ## Tree
 
 | folder | stage |
@@ -266,6 +271,9 @@ hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this READM
 - random draws (re-simulation points, the Liberty damage) use `ORTAP_SEED`, printed at the start
   of `make test` and in every pytest header. Unset, it is today's UTC date: each day covers other
   points, and a failure is repeated by setting the printed seed.
+- the same block hardened with LibreLane (flow `HvxClassic`, SCL `hvx`): the kit's DRC (maximal
+  deck, `--antenna`) exits 0 with no marker, its LVS matches, and the same LVS on a netlist missing
+  one instance fails (`tests/test_librelane.py`).
 
 ## The block (`flow/`, `make flow`, `make flow-signoff`)
 
@@ -292,6 +300,72 @@ tool on `ana_ok`, `hvx_inv_4` from the resizer on the power-down line. Two setti
 and are said in its `config.mk`: no port buffers (so the inverter of the power-down line is
 sized up), and placement by wirelength only (timing-driven placement aborts with RSZ-2008,
 "wire step options empty", an OpenROAD internal error on the strip's long nets).
+
+## The block in LibreLane (`flow/librelane/`, `make librelane`, `make librelane-signoff`)
+
+hvx is also a LibreLane standard-cell library (SCL) of the kit's `ihp-sg13g2`. LibreLane finds an
+SCL only as `$PDK_ROOT/<pdk>/libs.tech/librelane/<scl>/config.tcl`, so `make librelane-pdk` lays out
+`build/librelane/pdk/ihp-sg13g2/` (`flow/librelane/pdk_root.py`): every file and folder of the kit
+linked as it is (its `libs.tech/librelane/config.tcl` included: nothing copied), and
+
+- `libs.tech/librelane/hvx/config.tcl` → `flow/librelane/hvx/config.tcl`, the SCL: Liberty typ,
+  slow, fast (corners `nom_typ_3p30V_25C` …), the kit's tech LEF, `lib/hvx_tech.lef` + `lib/hvx.lef`,
+  `build/gds/hvx.gds`, `lib/hvx.v`, `cells/*.cdl`, SITE `hvxSite`, VDD/VSS at 3.3 V, ties, buffer,
+  fills, taps, the diode cell, routing Metal2–Metal5, the ORFS platform's `pdn.tcl` as `PDN_CFG`;
+- written from the ORFS platform, so that one source serves both flows: `tracks.info` (from
+  `make_tracks.tcl`), `synth_exclude.cells` / `pnr_exclude.cells` (its `DONT_USE_CELLS`), `row.tcl`
+  (rail width off `lib/hvx.lef`, `FP_TAPCELL_DIST` off `build/row.json`);
+- `libs.ref/hvx/` linking the views above (`verilog/hvx.v` is `lib/hvx.v` with each one-line
+  `specify … endspecify` split over lines: LibreLane strips specify blocks line by line before it
+  blackboxes the models, and swallowed the rest of the file).
+
+`flow/librelane/librelane_plugin_hvx.py` is a LibreLane plugin (any `librelane_plugin_*` module on
+`PYTHONPATH`) with the flow `HvxClassic`: LibreLane's Classic flow in which the ORFS platform's
+stage hooks run unchanged — `tapcell.tcl` (hvx_tapnp at the latch-up pitch, every row checked)
+and the design's post-tapcell hook, the design's pin constraints before `place_pins`, `decap.tcl`
+after detailed placement, and our antenna budget stage (`tools/antenna`) after detailed routing
+(OpenROAD's `repair_antennas` off, as in ORFS). The STA steps run LibreLane's `corner.tcl` through
+`steps/sta_corner.tcl`: the installed OpenSTA 3.1.0 defines `sta::set_scene` as a call to
+`set_scene_cmd`, which it does not have ("invalid command name \"set_scene_cmd\"" in every STA
+step); the shim maps it to `sta::set_cmd_scene`.
+
+LibreLane 3.0.17 from PyPI, pinned with its dependencies in `flow/librelane/requirements.txt`, in
+its own venv (`build/librelane-venv`: it pins click and klayout apart from ours). It uses the
+tools on `PATH` (OpenROAD, OpenSTA, Yosys with its Python, KLayout, Magic, Verilator), not Nix.
+
+To harden a design of your own with hvx:
+
+    make librelane-pdk                       # the PDK root with SCL hvx (after `make`)
+    PYTHONPATH=$PWD/flow/librelane build/librelane-venv/bin/librelane \
+      --manual-pdk --pdk-root build/librelane/pdk --pdk ihp-sg13g2 --scl hvx \
+      path/to/config.yaml                    # with `meta: {flow: HvxClassic}`
+
+`flow/librelane/ctrl33/config.yaml` is the example: it uses the ORFS block's Verilog, SDC, pin
+constraints and spares hook, and says for each setting what it mirrors in
+`flow/designs/ctrl33/config.mk` or why it differs. Two differ because LibreLane's defaults did
+not work here: `PL_OPTIMIZE_MIRRORING: false` (LibreLane mirrored 130 logic cells about Y; the
+kit's DRC then found 1389 CntB markers along every row boundary of the logic, the mirrored cells'
+tie contacts merging with the next row's into bars — a library finding, see below) and no
+slew/cap margin in repair (LibreLane's 20 % margins left typ at -0.52 ns). The SCL also gives
+LibreLane's own steps what they ask for (`FP_TAPCELL_DIST`, `PDN_RAIL_WIDTH`), but only
+`HvxClassic` has been run and is tested; the plain `Classic` flow with `--scl hvx` has not.
+
+`make librelane` runs it for `LL_DESIGN` (default ctrl33) into `build/librelane/<design>/run`
+(`--force-run-dir`; LibreLane would otherwise write `runs/` beside the config). `make
+librelane-signoff` then signs off `run/final/gds/<design>.gds` as `flow/flow.mk` does the ORFS
+block: the kit's `run_drc.py --no_density --antenna` (maximal deck) and, on a CDL written by
+OpenROAD from the final database (`flow/librelane/write_cdl.tcl`: fills connected, `write_cdl
+-include_fillers` against `cells/*.cdl`), the kit's `run_lvs.py --run_mode=deep`.
+`tests/test_librelane.py` asserts DRC exit 0 with run_drc.py's "Passed" line and no marker, LVS
+exit 0 with "Netlists match" and status PASS, a block made only of hvx cells (taps, decaps,
+fills, spares, ties among them), the platform hooks' own reports (tap pitch, decaps placed,
+antenna report with nothing over budget), a PDK root of links plus the derived files only, and a
+malformed `make_tracks.tcl` named by file and line.
+
+Known limits: timing is gated at typ only (`TIMING_VIOLATION_CORNERS`), the corner both flows
+size at; at slow ctrl33 misses 4 ns in both flows (ORFS -0.60 ns, LibreLane -1.01 ns, from
+`run/final/metrics.json` `timing__setup__ws__corner:*`) — left as found. Magic's DRC, stream-out,
+XOR and Netgen LVS are off (the kit's KLayout decks are the sign-off); Magic writes the block's LEF.
 
 ## The antenna budget tool (`tools/antenna/`)
 
@@ -340,6 +414,8 @@ and the LEFs.
 | the same with the standby-leakage benches (2254 runs: 1006 of them leakage, five corners, frames, 10x tighter re-solves, the kit's twins) | `make bench` | 119 s and 160 s on 8 cores shared with other jobs (load average 22-35; not measured unloaded); leakage alone 50 s at load 33 (2026-12-16) |
 | ctrl33, Verilog to merged GDS with the antenna stage | `make -f flow/flow.mk flow` | 121 s (8 cores), 182 s (2 cores) |
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
+| ctrl33 with LibreLane, Verilog to GDS (flow HvxClassic) | `make librelane` | 197 s and 205 s (8 cores shared with other jobs, load average 24-40) (2026-12-16) |
+| ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134-155 s / 11-12 s (same machine, same load) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
@@ -355,6 +431,7 @@ and the LEFs.
 | characterisation | Liberty read by OpenSTA, complete, re-simulated; Verilog against ngspice; DC bounds; STA on a path | 11.5 | 17.1 | 65 |
 | damage | damaged copies caught (table printed at the end) | 75.6 | 322.6 | 4 |
 | flow | ctrl33: every cell used, kit DRC with antenna, LVS, STA typ and slow, the antenna tool's report; antenna_demo with and without the tool; the tool's arithmetic and bad input | 311.5 | 578.9 | 41 |
+| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, the PDK root | 389.2 (in `make test` in the work tree, machine shared, load ~24; not a clean clone) | — | 8 |
 
 Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup slack +0.44 ns at
 typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
