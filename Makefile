@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 ORTAP   := build/bin/ortap
 KLPY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 NPROC   := $(shell nproc)
-SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp) CMakeLists.txt
+SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp tests/cpp/*.cpp) CMakeLists.txt
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
 .PHONY: all test rules clean update bench

@@ -1,0 +1,108 @@
+// The solved model of one ordering drawn as geometry: row background and ties, gates with
+// their Activ, gate contacts and pads, diffusion Activ, contact stacks and straps, trunks, labels.
+#include <map>
+
+#include "logic_parts.hpp"
+
+namespace ortap::logic {
+
+CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,
+                         const CdlCell& c, const std::vector<Finger> f[2], const std::vector<Slot>& sl,
+                         const std::vector<Element>& el, const std::vector<long>& hw, const Columns& C,
+                         const TieVars& ties, const Model& m) {
+  const int S = int(sl.size());
+  const long a = D.a, cb = D.cb, cc = D.cc, m1c1 = D.m1c1, pad_half = D.pad_half, strap_hw = D.strap_hw,
+             trunk_hw = D.trunk_hw;
+  const long* strip_top = D.strip_top;
+  CellLayout L = row_background(s.name, T, m.val(C.W));
+  draw_ties(T, m, ties, phase, L);
+  auto xv = [&](int i) { return m.val(C.x[i]); };
+  auto add_m1 = [&](const std::string& net, const Rect& r) { L.add_metal1(net, r, c.is_pin(net) && !is_rail(net)); };
+  for (auto& p : c.pins)
+    if (!is_rail(p)) {
+      const char io = c.pininfo.at(p);
+      L.pins[p] = {io == 'I' ? "INPUT" : io == 'O' ? "OUTPUT" : "INOUT", "SIGNAL", 0, 0};
+    }
+  for (int side = 0; side < 2; ++side)  // antenna gate area: every finger's W x L on its gate net
+    for (auto& fg : f[side])
+      if (L.pins.count(fg.gate)) L.pins[fg.gate].gate_area += fg.w * fg.l;
+  std::map<std::string, std::pair<long, long>> label_at;
+  for (int i = 0; i < S; ++i) {
+    const Slot& sx = sl[i];
+    if (sx.gate) {
+      const long xc = xv(i);
+      long ypad[2] = {0, 0};
+      const int src = sx.pad_slot;  // the gate of this poly bar that holds the contact
+      for (int side = 0; side < 2; ++side)
+        if (sl[src].pad_elem[side] >= 0) ypad[side] = m.val(el[sl[src].pad_elem[side]].y);
+      for (int side = 0; side < 2; ++side) {
+        if (sx.fing[side] < 0) continue;
+        const Finger& fg = f[side][sx.fing[side]];
+        const long hl = fg.l / 2, hr = fg.l - fg.l / 2;
+        const long yc = ypad[side] ? ypad[side] : ypad[1 - side];
+        if (side == 0) L.add("GatPoly.drawing", {xc - hl, strip_top[0] - fg.w - d.len("Gat.c"), xc + hr, yc + a / 2 + d.len("Cnt.d")});
+        else L.add("GatPoly.drawing", {xc - hl, yc - a / 2 - d.len("Cnt.d"), xc + hr, strip_top[1] + fg.w + d.len("Gat.c")});
+        // Activ under the gate.
+        if (side == 0) L.add("Activ.drawing", {xc - hl, strip_top[0] - fg.w, xc + hr, strip_top[0]});
+        else L.add("Activ.drawing", {xc - hl, strip_top[1], xc + hr, strip_top[1] + fg.w});
+      }
+      if (sx.bar_to >= 0) {  // poly bar to the next finger, through the contact height
+        const long yc = ypad[0] ? ypad[0] : ypad[1], h = a / 2 + d.len("Cnt.d");
+        const long l0 = gate_l(f, sl[i]), l1 = gate_l(f, sl[sx.bar_to]);
+        L.add("GatPoly.drawing", {xc - l0 / 2, yc - h, xv(sx.bar_to) + l1 - l1 / 2, yc + h});
+      }
+      for (int side = 0; side < 2; ++side) {
+        if (sx.pad_elem[side] < 0 || (side == 1 && !sx.split)) continue;
+        const long yc = ypad[side];
+        L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
+        const std::string& net = el[sx.pad_elem[side]].net;
+        add_m1(net, {xc - pad_half, yc - pad_half, xc + pad_half, yc + pad_half});
+        if (!label_at.count(net)) label_at[net] = {xc, yc};
+      }
+      continue;
+    }
+    // Diffusion slot: Activ from the neighbouring gate edges, contacts, strap.
+    for (int side = 0; side < 2; ++side) {
+      if (!sx.has[side]) continue;
+      const long xl = (i > 0 && sl[i - 1].gate && sl[i - 1].island == sx.island)
+                          ? xv(i - 1) + f[side][sl[i - 1].fing[side]].l - f[side][sl[i - 1].fing[side]].l / 2
+                          : xv(i) - a / 2 - cc;
+      const long xr = (i + 1 < S && sl[i + 1].gate && sl[i + 1].island == sx.island)
+                          ? xv(i + 1) - f[side][sl[i + 1].fing[side]].l / 2
+                          : xv(i) - a / 2 + a + cc;
+      L.add("Activ.drawing", {xl, act_lo(D, sx, side), xr, act_hi(D, sx, side)});
+      if (L.pins.count(sx.node[side]))
+        L.pins[sx.node[side]].diff_area += (xr - xl) * (act_hi(D, sx, side) - act_lo(D, sx, side));
+      if (!sx.contact[side]) continue;
+      Lin lo, hi;
+      cont_span(D, sx, side, C.ncont[side][i], lo, hi);
+      const long clo = m.val(lo), n = m.val(C.ncont[side][i]);
+      for (long q = 0; q < n; ++q)
+        L.add("Cont.drawing", {xv(i) - a / 2, clo + q * (a + cb), xv(i) - a / 2 + a, clo + q * (a + cb) + a});
+      long y0 = clo - m1c1, y1 = m.val(hi) + m1c1;
+      const int o = sx.owner[side];
+      if (sx.rail[side] && o < 0) (side ? y1 : y0) = side ? T.height : 0;  // down/up to the rail
+      if (sx.rail[side] && o >= 0) {  // rail strap also carrying the rail to gate contacts
+        (side ? y1 : y0) = side ? T.height : 0;
+        (side ? y0 : y1) = side ? std::min(y0, m.val(el[o].y) - hw[o]) : std::max(y1, m.val(el[o].y) + hw[o]);
+      } else if (o >= 0) {
+        if (side == 0) y1 = std::max(y1, m.val(el[o].y) + trunk_hw);
+        else y0 = std::min(y0, m.val(el[o].y) - trunk_hw);
+      }
+      const std::string net = sx.node[side];
+      add_m1(net, {xv(i) - strap_hw, y0, xv(i) - strap_hw + 2 * strap_hw, y1});
+      if (!label_at.count(net)) label_at[net] = {xv(i), (y0 + y1) / 2};
+    }
+  }
+  for (size_t e = 0; e < el.size(); ++e) {
+    if (el[e].lo == el[e].hi) continue;
+    const long y = m.val(el[e].y);
+    auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw; };
+    add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - trunk_hw, xv(el[e].hi) + end_hw(el[e].hi), y + trunk_hw});
+  }
+  for (auto& [net, at] : label_at)
+    if (c.is_pin(net) && !is_rail(net)) L.labels.push_back({net, "Metal1.text", at.first, at.second});
+  return L;
+}
+
+}  // namespace ortap::logic

@@ -1,0 +1,113 @@
+// The z3 model of one device ordering, by constraint family (used by logic.cpp only):
+//   logic_slots.cpp    columns of the row (slots), poly-bar runs, Metal1 elements (nets)
+//   logic_columns.cpp  contact counts, column spacing, cell edges
+//   logic_trunks.cpp   trunk heights, straps reaching trunks, trunk/strap/trunk clearances
+//   logic_draw.cpp     the solved model drawn as geometry
+// The ties under the rails are cells.cpp's add_ties/draw_ties, shared with the tap cells.
+// Each family adds its variables and constraints in a fixed order, so a model is reproducible.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "../rules/deck.hpp"
+#include "../solve/model.hpp"
+#include "../solve/row_template.hpp"
+#include "cdl.hpp"
+#include "cells.hpp"
+#include "euler.hpp"
+#include "layout.hpp"
+
+namespace ortap::logic {
+
+const long BIG = 100000;  // 500 um: variable bounds for CP-SAT
+
+inline bool is_rail(const std::string& n) { return n == "VDD" || n == "VSS"; }
+
+// One diffusion or gate column of the row, left to right.
+struct Slot {
+  bool gate = false;
+  int island = 0;
+  bool island_end = false;
+  // diffusion slot, per side (0 = N, 1 = P):
+  std::string node[2];
+  bool has[2] = {false, false};
+  bool contact[2] = {false, false};
+  long act_w[2] = {0, 0};  // Activ height at this column
+  int owner[2] = {-1, -1}; // element that this strap reaches (-1: rail strap or pin-only strap)
+  bool rail[2] = {false, false};
+  // gate slot:
+  int fing[2] = {-1, -1};
+  std::string gnet[2];
+  int pad_elem[2] = {-1, -1};  // element of the gate contact on each side (split) or [0] for both
+  bool split = false;
+  int bar_to = -1;  // gate slot: joined by a poly bar in the gap to this gate slot (same net)
+  bool no_pad = false;  // gate slot whose net reaches it through a poly bar only
+  int pad_slot = -1;    // gate slot holding the contact of this gate's net
+};
+
+// A net segment that gets a horizontal Metal1 trunk in the cell (even a lone strap: its pin,
+// whose length then answers M1.d).
+struct Element {
+  std::string net;
+  int lo = 1 << 30, hi = -1;  // slot span
+  bool pads = false;
+  std::vector<int> n_pad_slots, p_pad_slots;  // split-column pad sides, for their order
+  Lin y;
+  void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
+};
+
+// Rule-derived sizes every family uses, in grid units (read from the deck in a fixed order).
+struct Dims {
+  long a, cb, cc, cf, m1b, m1c1, m1w;
+  long strap_hw;   // half width of the Metal1 over a diffusion Cont column
+  long pad_hw;     // half width of the Metal1 over a gate Cont
+  long pad_area;   // M1.d
+  long pad_half;   // square gate pad large enough for M1.d
+  long trunk_hw, gate_space, half_actb, half_m1b;
+  long strip_top[2];  // gap-side edge of each diffusion strip
+  Dims(const Deck& d, const RowTemplate& T);
+};
+
+// ---- logic.cpp
+// The gate fingers of a CDL cell (N, P), on the grid; errors name the CDL file and line.
+void device_fingers(const Deck& d, const RowTemplate& T, const CdlCell& c, std::vector<Finger> f[2]);
+
+// ---- logic_slots.cpp
+// The slots of an ordering: which diffusion nodes need a contact, which columns are split.
+std::vector<Slot> make_slots(const CellSpec& s, const CdlCell& c, const std::vector<Finger> f[2], const Ordering& ord);
+// Neighbouring gates of one net joined by a poly bar; pad_choice (0 first, 1 last, 2 middle)
+// picks the one that holds the contact.
+void join_gate_runs(std::vector<Slot>& sl, int pad_choice);
+// One element per signal net with a strap or gate pad; rail-tied gates join a rail strap.
+std::vector<Element> make_elements(const CellSpec& s, std::vector<Slot>& sl);
+
+// ---- logic_columns.cpp
+struct Columns {
+  Lin k, W;                  // width in sites, width
+  std::vector<Lin> x;        // slot centres
+  std::vector<Lin> ncont[2]; // contacts per diffusion strap (N, P)
+};
+// Creates the width, the slot positions and the contact counts (in that order).
+Columns add_column_vars(const Dims& D, const RowTemplate& T, const CellSpec& s, const std::vector<Slot>& sl, Model& m);
+// Spacing of neighbouring columns and to the cell edges.
+void add_column_spacing(const Deck& d, const Dims& D, const CellSpec& s, const std::vector<Finger> f[2],
+                        const std::vector<Slot>& sl, const Columns& C, Model& m);
+long gate_l(const std::vector<Finger> f[2], const Slot& g);  // longest gate of a gate slot
+long act_lo(const Dims& D, const Slot& ds, int side);
+long act_hi(const Dims& D, const Slot& ds, int side);
+// Edges of the contact stack of a strap: rail straps hug the rail side of the Activ, signal
+// straps the gap side, so that trunks can pass over the Activ above a VSS strap, below a VDD one.
+void cont_span(const Dims& D, const Slot& ds, int side, const Lin& ncont, Lin& lo, Lin& hi);
+
+// ---- logic_trunks.cpp
+// Trunk heights and their clearances; returns each element's Metal1 half height.
+std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
+                             std::vector<Element>& el, const Columns& C, Model& m);
+
+// ---- logic_draw.cpp
+CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,
+                         const CdlCell& c, const std::vector<Finger> f[2], const std::vector<Slot>& sl,
+                         const std::vector<Element>& el, const std::vector<long>& hw, const Columns& C,
+                         const TieVars& ties, const Model& m);
+
+}  // namespace ortap::logic
