@@ -4,7 +4,12 @@
 //   ortap template [options] docs/row_template.md on stdout
 // options: --pdk-root P (default $PDK_ROOT)  --drc-dir D  --cells DIR (default cells)
 //          --out DIR (default build)  --set RULE=VALUE (override one parsed value, um)
+//          --jobs N (threads solving the cells; default: the CPUs this process may use)
 #include <algorithm>
+#include <chrono>
+#include <functional>
+#include <memory>
+#include <optional>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -20,6 +25,7 @@
 #include "../generate/logic.hpp"
 #include "../rules/deck.hpp"
 #include "../solve/model.hpp"
+#include "../solve/pool.hpp"
 #include "../solve/row_template.hpp"
 
 namespace fs = std::filesystem;
@@ -29,7 +35,16 @@ namespace {
 
 struct Options {
   std::string cmd, pdk_root, drc_dir, cells = "cells", out = "build";
+  int jobs = available_cpus();
   std::vector<std::pair<std::string, double>> sets;
+};
+
+// What a run took, written to OUT/generate_report.json (not compared between runs).
+struct RunReport {
+  int jobs = 1;
+  double deck_seconds = 0, pool_seconds = 0, total_seconds = 0;
+  std::vector<std::pair<std::string, double>> phases;  // wall time of each step, in order
+  std::vector<std::pair<std::string, SearchStats>> cells;
 };
 
 struct Library {
@@ -44,6 +59,7 @@ struct Library {
   long tap_pitch_sites = 0;
   long tie_phase = 0;
   std::string tap_cell;
+  RunReport report;
 };
 
 std::string um(long v, long g) {
@@ -52,35 +68,49 @@ std::string um(long v, long g) {
   return o.str();
 }
 
+using Clock = std::chrono::steady_clock;
+double since(Clock::time_point t) { return std::chrono::duration<double>(Clock::now() - t).count(); }
+
 Library build(const Options& o) {
+  const auto t_start = Clock::now();
   const fs::path kit = fs::path(o.pdk_root) / "ihp-sg13g2";
   const std::string drc = o.drc_dir.empty() ? (kit / "libs.tech/klayout/tech/drc").string() : o.drc_dir;
-  Library L{Deck::load(drc), {}, {}, {}, {}, {}, {}, {}, 0, {}};
+  Library L{Deck::load(drc), {}, {}, {}, {}, {}, {}, {}, 0, {}, {}, {}};
+  L.report.deck_seconds = since(t_start);
+  L.report.jobs = o.jobs;
   for (auto& [r, v] : o.sets) L.deck.override_rule(r, v);
   L.lef = load_tech_lef((kit / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").string(), L.deck.grid_nm());
   L.layers = load_layers((kit / "libs.tech/klayout/tech/sg13g2.lyp").string());
+  L.report.phases.push_back({"kit LEF and layers", since(t_start) - L.report.deck_seconds});
+  auto t = Clock::now();
   L.spec = load_row_spec((fs::path(o.cells) / "row.spec").string());
   L.models.emplace_back("row_template");
   L.T = solve_row_template(L.deck, L.lef, L.spec, L.models.back());
+  L.report.phases.push_back({"row template", since(t)});
+  t = Clock::now();
 
   std::vector<fs::path> files;
   for (auto& e : fs::directory_iterator(o.cells))
     if (e.path().extension() == ".cell") files.push_back(e.path());
   std::sort(files.begin(), files.end());
   if (files.empty()) throw std::runtime_error("no .cell files in " + o.cells);
-  std::vector<CellSpec> taps, devices;
+  std::vector<CellSpec> taps, devices, fills;
   for (auto& f : files) {
     CellSpec s = load_cell_spec(f.string());
     if (s.name != f.stem().string()) throw std::runtime_error(f.string() + ": cell name differs from the file name");
     if (s.kind == "tap") taps.push_back(s);
     else if (s.kind == "device" || s.kind == "antenna") devices.push_back(s);
-    else {
-      L.models.emplace_back(s.name);
-      L.cells.push_back(build_fill(L.deck, L.T, s, L.models.back()));
-      L.specs.push_back(s);
-    }
+    else fills.push_back(s);
   }
   if (taps.empty()) throw std::runtime_error("no tap cell in " + o.cells);
+  // Models in the order they are written: row template, fills, taps, device cells, tap pitch.
+  for (auto& s : fills) {
+    L.models.emplace_back(s.name);
+    L.cells.emplace_back();
+    L.specs.push_back(s);
+  }
+  L.report.phases.push_back({"cell sources", since(t)});
+  t = Clock::now();
   L.models.emplace_back("taps");
   std::vector<TapGeom> geom;
   auto tap_cells = build_taps(L.deck, L.T, taps, L.models.back(), geom, L.tie_phase);
@@ -92,19 +122,72 @@ Library build(const Options& o) {
     L.specs.push_back(taps[i]);
   }
   L.tap_cell = taps[narrow].name;
-  // Device cells, from their hand-written CDL beside the cell source.
-  for (auto& s : devices) {
-    const CdlCell cdl = load_cdl((fs::path(o.cells) / (s.name + ".cdl")).string(), s.name);
-    DeviceCell dc = s.kind == "antenna" ? build_antenna_cell(L.deck, L.T, L.tie_phase, s, cdl)
-                                        : build_device_cell(L.deck, L.T, L.tie_phase, s, cdl);
+  L.report.phases.push_back({"tap cells", since(t)});
+  t = Clock::now();
+
+  // Device cells, from their hand-written CDL beside the cell source: every candidate model of
+  // every cell, the fills and the tap pitch go to one pool of threads. Each task works on its own
+  // copy of the deck (fetching a rule records its use); the copies are merged in cell order.
+  const size_t first_fill = 1;
+  std::vector<std::unique_ptr<DeviceSearch>> search(devices.size());
+  std::vector<std::optional<Deck>> antenna_deck(devices.size());
+  std::vector<DeviceCell> antenna(devices.size());
+  std::vector<std::exception_ptr> antenna_err(devices.size());
+  std::vector<CdlCell> cdls;
+  for (size_t i = 0; i < devices.size(); ++i) {
+    const CellSpec& s = devices[i];
+    cdls.push_back(load_cdl((fs::path(o.cells) / (s.name + ".cdl")).string(), s.name));
+    if (s.kind == "antenna") antenna_deck[i].emplace(L.deck);
+    else search[i] = std::make_unique<DeviceSearch>(L.deck, L.T, L.tie_phase, s, cdls.back());
+  }
+  L.report.phases.push_back({"CDL and orderings", since(t)});
+  std::vector<std::function<void()>> tasks;
+  std::vector<size_t> by_size;  // the cells with the most models first, so no thread ends late
+  for (size_t i = 0; i < devices.size(); ++i)
+    if (search[i]) by_size.push_back(i);
+  std::stable_sort(by_size.begin(), by_size.end(), [&](size_t x, size_t y) { return search[x]->size() > search[y]->size(); });
+  for (size_t i : by_size)
+    for (size_t k = 0; k < search[i]->size(); ++k) tasks.push_back([&, i, k] { search[i]->solve(k); });
+  for (size_t i = 0; i < devices.size(); ++i)
+    if (antenna_deck[i])
+      tasks.push_back([&, i] {
+        try {
+          antenna[i] = build_antenna_cell(*antenna_deck[i], L.T, L.tie_phase, devices[i], cdls[i]);
+        } catch (...) {
+          antenna_err[i] = std::current_exception();
+        }
+      });
+  for (size_t i = 0; i < fills.size(); ++i)
+    tasks.push_back([&, i] { L.cells[i] = build_fill(L.deck, L.T, fills[i], L.models[first_fill + i]); });
+  const TapGeom tap = geom[narrow];
+  Deck pitch_deck = L.deck;
+  Model pitch_model("tap_pitch");
+  tasks.push_back([&] { L.tap_pitch_sites = solve_tap_pitch(pitch_deck, L.T, tap, pitch_model); });
+  const auto t_pool = Clock::now();
+  parallel_for(tasks.size(), o.jobs, [&](size_t t) { tasks[t](); });
+  L.report.pool_seconds = since(t_pool);
+  L.report.phases.push_back({"models (thread pool)", L.report.pool_seconds});
+
+  for (size_t i = 0; i < devices.size(); ++i) {  // in cell order: errors and rule uses as a serial run
+    const CellSpec& s = devices[i];
+    DeviceCell dc;
+    if (search[i]) {
+      dc = search[i]->finish();
+      L.deck.note_used(search[i]->deck().used());
+      L.report.cells.push_back({s.name, dc.stats});
+    } else {
+      if (antenna_err[i]) std::rethrow_exception(antenna_err[i]);
+      dc = antenna[i];
+      L.deck.note_used(antenna_deck[i]->used());
+    }
     if (!s.lef_class.empty()) dc.layout.lef_class = s.lef_class;
     L.models.push_back(dc.model);
     L.cells.push_back(dc.layout);
     L.specs.push_back(s);
   }
-  const TapGeom tap = geom[narrow];
-  L.models.emplace_back("tap_pitch");
-  L.tap_pitch_sites = solve_tap_pitch(L.deck, L.T, tap, L.models.back());
+  L.deck.note_used(pitch_deck.used());
+  L.models.push_back(pitch_model);
+  L.report.total_seconds = since(t_start);
   return L;
 }
 
@@ -128,6 +211,24 @@ std::string row_json(const Library& L) {
   for (size_t i = 0; i < L.cells.size(); ++i)
     o << (i ? ",\n" : "\n") << "    \"" << L.cells[i].name << "\": {\"kind\": \"" << L.specs[i].kind
       << "\", \"width_um\": " << um(L.cells[i].width, g) << ", \"sites\": " << L.cells[i].width / L.T.site << "}";
+  o << "\n  }\n}\n";
+  return o.str();
+}
+
+std::string report_json(const Library& L) {
+  const RunReport& r = L.report;
+  std::ostringstream o;
+  o << std::fixed << std::setprecision(3) << "{\n  \"jobs\": " << r.jobs << ",\n  \"deck_parse_s\": " << r.deck_seconds
+    << ",\n  \"pool_s\": " << r.pool_seconds << ",\n  \"total_s\": " << r.total_seconds << ",\n  \"phases_s\": {";
+  for (size_t i = 0; i < r.phases.size(); ++i)
+    o << (i ? ", " : "") << "\"" << r.phases[i].first << "\": " << r.phases[i].second;
+  o << "},\n  \"cells\": {";
+  for (size_t i = 0; i < r.cells.size(); ++i) {
+    const SearchStats& s = r.cells[i].second;
+    o << (i ? ",\n" : "\n") << "    \"" << r.cells[i].first << "\": {\"orderings\": " << s.orderings
+      << ", \"models\": " << s.candidates << ", \"solved\": " << s.solved << ", \"pruned\": " << s.candidates - s.solved
+      << ", \"solve_s\": " << s.solve_seconds << ", \"wall_s\": " << s.wall_seconds << "}";
+  }
   o << "\n  }\n}\n";
   return o.str();
 }
@@ -191,6 +292,12 @@ Options parse(int argc, char** argv) {
     else if (a == "--drc-dir") o.drc_dir = next();
     else if (a == "--cells") o.cells = next();
     else if (a == "--out") o.out = next();
+    else if (a == "--jobs") {
+      const std::string v = next();
+      if (v.empty() || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+        throw std::runtime_error("--jobs wants a whole number >= 1, got " + v);
+      o.jobs = std::stoi(v);
+    }
     else if (a == "--set") {
       std::string s = next();
       auto eq = s.find('=');
@@ -231,6 +338,7 @@ int main(int argc, char** argv) {
       write_site_lef((out / "lef" / "hvx_tech.lef").string(), "hvxSite", L.T.site, L.T.height, L.deck.grid_nm());
       write_file(out / "row.json", row_json(L));
       write_file(out / "row_template.md", template_md(L));
+      write_file(out / "generate_report.json", report_json(L));
     } else {
       throw std::runtime_error("unknown command " + o.cmd);
     }

@@ -11,18 +11,19 @@ CellSpec load_cell_spec(const std::string& path) {
   if (!in) throw std::runtime_error("cannot read cell source " + path);
   CellSpec s;
   s.file = path;
-  const std::regex kv(R"(^\s*([a-z_]+)\s+(.+?)\s*$)");
+  static const std::regex blank(R"(^\s*(#.*)?$)"), digits("[0-9]+");  // built once
+  static const std::regex kv(R"(^\s*([a-z_]+)\s+(.+?)\s*$)");
   int n = 0;
   auto err = [&](const std::string& what) {
     return std::runtime_error(path + ":" + std::to_string(n) + ": " + what);
   };
   auto num = [&](const std::string& v) {
-    if (!std::regex_match(v, std::regex("[0-9]+"))) throw err("expected a whole number, got '" + v + "'");
+    if (!std::regex_match(v, digits)) throw err("expected a whole number, got '" + v + "'");
     return std::stoi(v);
   };
   for (std::string l; std::getline(in, l);) {
     ++n;
-    if (std::regex_match(l, std::regex(R"(^\s*(#.*)?$)"))) continue;
+    if (std::regex_match(l, blank)) continue;
     std::smatch m;
     if (!std::regex_match(l, m, kv)) throw err("cannot parse '" + l + "'");
     const std::string k = m[1], v = m[2];

@@ -36,7 +36,13 @@ Columns add_column_vars(const Dims& D, const RowTemplate& T, const CellSpec& s, 
   C.W = T.site * C.k;
   C.x.resize(S);
   for (int i = 0; i < S; ++i) C.x[i] = m.var("x" + std::to_string(i), 0, BIG);
+  add_contact_vars(D, s, sl, C, m);
+  return C;
+}
+
+void add_contact_vars(const Dims& D, const CellSpec& s, const std::vector<Slot>& sl, Columns& C, Model& m) {
   // Contacts per strap: stacked along the Activ height.
+  const int S = int(sl.size());
   for (int side = 0; side < 2; ++side) C.ncont[side].resize(S);
   for (int i = 0; i < S; ++i)
     for (int side = 0; side < 2; ++side) {
@@ -47,41 +53,64 @@ Columns add_column_vars(const Dims& D, const RowTemplate& T, const CellSpec& s, 
       C.ncont[side][i] =
           m.var("nc" + std::string(side ? "p" : "n") + std::to_string(i), 1, (room + D.cb) / (D.a + D.cb));
     }
-  return C;
 }
 
-void add_column_spacing(const Deck& d, const Dims& D, const CellSpec& s, const std::vector<Finger> f[2],
-                        const std::vector<Slot>& sl, const Columns& C, Model& m) {
+std::vector<Spacing> column_spacing(const Deck& d, const Dims& D, const std::vector<Finger> f[2],
+                                    const std::vector<Slot>& sl) {
   const int S = int(sl.size());
   const long a = D.a, cc = D.cc;
-  const Lin zero = m.constant(0);
-  const std::vector<Lin>& x = C.x;
+  std::vector<Spacing> r;
   auto contacted = [&](int i) { return sl[i].contact[0] || sl[i].contact[1]; };
   for (int i = 0; i + 1 < S; ++i) {
     if (sl[i].island != sl[i + 1].island) {  // diffusion break
-      m.ge(x[i + 1] - x[i], zero + (a + 2 * cc + d.len("Act.b")), "Act.b: Activ space across a break");
-      m.ge(x[i + 1] - x[i], zero + (2 * D.strap_hw + D.m1b), "M1.b: straps across a break");
+      r.push_back({i, i + 1, a + 2 * cc + d.len("Act.b"), "Act.b: Activ space across a break"});
+      r.push_back({i, i + 1, 2 * D.strap_hw + D.m1b, "M1.b: straps across a break"});
       continue;
     }
     const int g = sl[i].gate ? i : i + 1, dd = sl[i].gate ? i + 1 : i;
-    Lin gap = sl[i].gate ? x[dd] - x[g] : x[g] - x[dd];
     const long l = gate_l(f, sl[g]);
     if (contacted(dd)) {
-      m.ge(gap, zero + (l / 2 + D.cf + a / 2 + l % 2), "Cnt.f: Cont on Activ to GatPoly");
-      m.ge(gap, zero + (D.strap_hw + D.m1b + D.pad_half), "M1.b: strap to gate contact pad");
+      r.push_back({i, i + 1, l / 2 + D.cf + a / 2 + l % 2, "Cnt.f: Cont on Activ to GatPoly"});
+      r.push_back({i, i + 1, D.strap_hw + D.m1b + D.pad_half, "M1.b: strap to gate contact pad"});
     } else {
-      m.ge(gap, zero + (l / 2 + l % 2 + (D.gate_space + 1) / 2), "Gat.b1/Act.c: gates beside an uncontacted node");
+      r.push_back({i, i + 1, l / 2 + l % 2 + (D.gate_space + 1) / 2, "Gat.b1/Act.c: gates beside an uncontacted node"});
     }
   }
   for (int i = 0; i + 2 < S; ++i)
-    if (sl[i].gate && sl[i + 2].gate)
-      m.ge(x[i + 2] - x[i], zero + (2 * D.pad_half + D.m1b), "M1.b: gate contact pads side by side");
+    if (sl[i].gate && sl[i + 2].gate) r.push_back({i, i + 2, 2 * D.pad_half + D.m1b, "M1.b: gate contact pads side by side"});
   // Cell edges.
-  m.ge(x[0], zero + (a / 2 + cc + D.half_actb), "Act.b/2: Activ to the cell edge");
-  m.ge(x[0], zero + (D.strap_hw + D.half_m1b), "M1.b/2: Metal1 to the cell edge");
-  m.ge(C.W - x[S - 1], zero + (a / 2 + cc + D.half_actb), "Act.b/2: Activ to the cell edge");
-  m.ge(C.W - x[S - 1], zero + (D.strap_hw + D.half_m1b), "M1.b/2: Metal1 to the cell edge");
+  r.push_back({-1, 0, a / 2 + cc + D.half_actb, "Act.b/2: Activ to the cell edge"});
+  r.push_back({-1, 0, D.strap_hw + D.half_m1b, "M1.b/2: Metal1 to the cell edge"});
+  r.push_back({S - 1, S, a / 2 + cc + D.half_actb, "Act.b/2: Activ to the cell edge"});
+  r.push_back({S - 1, S, D.strap_hw + D.half_m1b, "M1.b/2: Metal1 to the cell edge"});
+  return r;
+}
+
+void add_column_spacing(const std::vector<Spacing>& sp, const CellSpec& s, const Columns& C, Model& m) {
+  const Lin zero = m.constant(0);
+  const int S = int(C.x.size());
+  for (const Spacing& g : sp) {
+    if (g.from < 0) m.ge(C.x[g.to], zero + g.min, g.why);
+    else if (g.to == S) m.ge(C.W - C.x[g.from], zero + g.min, g.why);
+    else m.ge(C.x[g.to] - C.x[g.from], zero + g.min, g.why);
+  }
   if (s.sites) m.eq(C.k, zero + s.sites, s.file + ": sites");
+}
+
+long columns_min_sites(const std::vector<Spacing>& sp, const CellSpec& s, const RowTemplate& T, int S) {
+  if (s.sites) return s.sites;
+  // Longest path through the difference constraints (they run left to right: a DAG).
+  std::vector<long> at(S + 2, 0);  // at[p + 1]: least position of p (-1 = left edge, S = W)
+  for (bool changed = true; changed;) {
+    changed = false;
+    for (const Spacing& g : sp)
+      if (at[g.from + 1] + g.min > at[g.to + 1]) {
+        at[g.to + 1] = at[g.from + 1] + g.min;
+        changed = true;
+      }
+  }
+  for (int i = 0; i < S; ++i) at[S + 1] = std::max(at[S + 1], at[i + 1]);  // W >= x (x in [0, W])
+  return std::max(1L, (at[S + 1] + T.site - 1) / T.site);
 }
 
 }  // namespace ortap::logic

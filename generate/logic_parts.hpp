@@ -89,9 +89,21 @@ struct Columns {
 };
 // Creates the width, the slot positions and the contact counts (in that order).
 Columns add_column_vars(const Dims& D, const RowTemplate& T, const CellSpec& s, const std::vector<Slot>& sl, Model& m);
-// Spacing of neighbouring columns and to the cell edges.
-void add_column_spacing(const Deck& d, const Dims& D, const CellSpec& s, const std::vector<Finger> f[2],
-                        const std::vector<Slot>& sl, const Columns& C, Model& m);
+// The contact counts alone (C.ncont).
+void add_contact_vars(const Dims& D, const CellSpec& s, const std::vector<Slot>& sl, Columns& C, Model& m);
+// Spacing of neighbouring columns and to the cell edges, as difference constraints
+// x[to] - x[from] >= min (from = -1: the left edge at 0; to = S: the cell width W).
+struct Spacing {
+  int from, to;
+  long min;
+  const char* why;
+};
+std::vector<Spacing> column_spacing(const Deck& d, const Dims& D, const std::vector<Finger> f[2],
+                                    const std::vector<Slot>& sl);
+void add_column_spacing(const std::vector<Spacing>& sp, const CellSpec& s, const Columns& C, Model& m);
+// The fewest sites the spacing alone allows (the longest path through it): the full model adds
+// constraints only, so no ordering is narrower than this.
+long columns_min_sites(const std::vector<Spacing>& sp, const CellSpec& s, const RowTemplate& T, int S);
 long gate_l(const std::vector<Finger> f[2], const Slot& g);  // longest gate of a gate slot
 long act_lo(const Dims& D, const Slot& ds, int side);
 long act_hi(const Dims& D, const Slot& ds, int side);

@@ -3,7 +3,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
-#include <regex>
+#include <cstring>
 #include <sstream>
 
 namespace fs = std::filesystem;
@@ -17,6 +17,129 @@ std::vector<std::string> read_lines(const fs::path& p) {
   std::vector<std::string> lines;
   for (std::string l; std::getline(in, l);) lines.push_back(l);
   return lines;
+}
+
+// Small scanners in place of std::regex (the deck is parsed on every run of the generator).
+// Each mirrors the pattern written above it, with ECMAScript's \s (space, \t \n \v \f \r).
+bool is_space(char c) { return c == ' ' || (c >= '\t' && c <= '\r'); }
+bool is_digit(char c) { return c >= '0' && c <= '9'; }
+bool is_word(char c) { return is_digit(c) || (c >= 'A' && c <= 'Z') || (c >= 'a' && c <= 'z') || c == '_'; }
+size_t skip_space(const std::string& l, size_t p) {
+  while (p < l.size() && is_space(l[p])) ++p;
+  return p;
+}
+size_t skip_while(const std::string& l, size_t p, bool (*ok)(char)) {
+  while (p < l.size() && ok(l[p])) ++p;
+  return p;
+}
+bool starts(const std::string& l, size_t p, const char* lit) { return l.compare(p, std::strlen(lit), lit) == 0; }
+
+// ^\s*"([A-Za-z0-9_]+)"\s*:\s*("[^"]*"|[-+0-9.eE]+)\s*,?\s*$   -> key, value (quotes kept)
+bool json_key_value(const std::string& l, std::string& key, std::string& val) {
+  size_t p = skip_space(l, 0);
+  if (p >= l.size() || l[p] != '"') return false;
+  const size_t k0 = ++p;
+  p = skip_while(l, p, is_word);
+  if (p == k0 || p >= l.size() || l[p] != '"') return false;
+  key = l.substr(k0, p - k0);
+  p = skip_space(l, p + 1);
+  if (p >= l.size() || l[p] != ':') return false;
+  p = skip_space(l, p + 1);
+  const size_t v0 = p;
+  if (p < l.size() && l[p] == '"') {
+    const size_t q = l.find('"', p + 1);
+    if (q == std::string::npos) return false;
+    p = q + 1;
+  } else {
+    p = skip_while(l, p, [](char c) { return is_digit(c) || c == '-' || c == '+' || c == '.' || c == 'e' || c == 'E'; });
+    if (p == v0) return false;
+  }
+  val = l.substr(v0, p - v0);
+  p = skip_space(l, p);
+  if (p < l.size() && l[p] == ',') ++p;
+  return skip_space(l, p) == l.size();
+}
+
+// every drc_rules['([A-Za-z0-9_]+)'] of a line
+std::vector<std::string> drc_rule_uses(const std::string& l) {
+  std::vector<std::string> r;
+  const std::string head = "drc_rules['";
+  for (size_t p = l.find(head); p != std::string::npos; p = l.find(head, p + 1)) {
+    const size_t n0 = p + head.size(), n1 = skip_while(l, n0, is_word);
+    if (n1 > n0 && starts(l, n1, "']")) {
+      r.push_back(l.substr(n0, n1 - n0));
+      p = n1 + 1;
+    }
+  }
+  return r;
+}
+
+// first output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)\)?"\) of a line -> name, value text
+bool output_rule(const std::string& l, std::string& name, std::string& val) {
+  for (size_t p = l.find("output(\""); p != std::string::npos; p = l.find("output(\"", p + 1)) {
+    const size_t n0 = p + 8, n1 = l.find('"', n0);
+    if (n1 == std::string::npos || n1 == n0 || !starts(l, n1, "\",")) continue;
+    size_t q = skip_space(l, n1 + 2);
+    if (q >= l.size() || l[q] != '"') continue;
+    const size_t m0 = q + 1, m1 = l.find('"', m0);  // the message: no quote inside
+    if (m1 == std::string::npos || !starts(l, m1, "\")")) continue;
+    // The message ends in =\s*[0-9.]+ and an optional ')'.
+    size_t e = m1;
+    if (e > m0 && l[e - 1] == ')') --e;
+    size_t v0 = e;
+    while (v0 > m0 && (is_digit(l[v0 - 1]) || l[v0 - 1] == '.')) --v0;
+    if (v0 == e) continue;
+    size_t eq = v0;
+    while (eq > m0 && is_space(l[eq - 1])) --eq;
+    if (eq == m0 || l[eq - 1] != '=') continue;
+    name = l.substr(n0, n1 - n0);
+    val = l.substr(v0, e - v0);
+    return true;
+  }
+  return false;
+}
+
+// Values of every ([0-9]+\.[0-9]+|[0-9]+)\.um2?\b of a line: a literal the rule body checks.
+std::vector<double> um_literals(const std::string& l) {
+  std::vector<double> r;
+  for (size_t p = 0; p < l.size();) {
+    if (!is_digit(l[p])) { ++p; continue; }
+    const size_t d1 = skip_while(l, p, is_digit);
+    size_t end = std::string::npos;  // end of the number part that matched
+    if (d1 + 1 < l.size() && l[d1] == '.' && is_digit(l[d1 + 1])) {  // first branch: digits.digits
+      const size_t d2 = skip_while(l, d1 + 1, is_digit);
+      if (starts(l, d2, ".um")) end = d2;
+    }
+    if (end == std::string::npos && starts(l, d1, ".um")) end = d1;  // second branch: digits
+    if (end != std::string::npos) {
+      size_t u = end + 3;
+      if (u < l.size() && l[u] == '2' && (u + 1 == l.size() || !is_word(l[u + 1]))) ++u;  // um2\b
+      if (u == l.size() || !is_word(l[u])) {                                               // um\b
+        r.push_back(std::stod(l.substr(p, end - p)));
+        p = u;
+        continue;
+      }
+    }
+    ++p;
+  }
+  return r;
+}
+
+// Values of every [0-9]+\.[0-9]+ of a line.
+std::vector<double> decimals(const std::string& l) {
+  std::vector<double> r;
+  for (size_t p = 0; p < l.size();) {
+    if (!is_digit(l[p])) { ++p; continue; }
+    const size_t d1 = skip_while(l, p, is_digit);
+    if (d1 + 1 < l.size() && l[d1] == '.' && is_digit(l[d1 + 1])) {
+      const size_t d2 = skip_while(l, d1 + 1, is_digit);
+      r.push_back(std::stod(l.substr(p, d2 - p)));
+      p = d2;
+      continue;
+    }
+    ++p;
+  }
+  return r;
 }
 
 // json key "NW_c1" -> manual name "NW.c1" (first underscore only: "NW_f1_digibnd" -> "NW.f1_digibnd")
@@ -39,13 +162,12 @@ Deck Deck::load(const std::string& drc_dir) {
     if (!fs::is_regular_file(p)) throw DeckError("deck file missing: " + p.string());
 
   // 1. The json: one "key": value per line, so line numbers can be kept.
-  const std::regex kv(R"re(^\s*"([A-Za-z0-9_]+)"\s*:\s*("[^"]*"|[-+0-9.eE]+)\s*,?\s*$)re");
   auto jl = read_lines(json);
+  const std::string json_rel = fs::relative(json, dir).string();
   double grid_um = 0;
   for (size_t i = 0; i < jl.size(); ++i) {
-    std::smatch m;
-    if (!std::regex_match(jl[i], m, kv)) continue;
-    const std::string key = m[1], val = m[2];
+    std::string key, val;
+    if (!json_key_value(jl[i], key, val)) continue;
     if (val.front() == '"') continue;  // "No value" entries carry no number
     double v;
     try {
@@ -60,47 +182,50 @@ Deck Deck::load(const std::string& drc_dir) {
     Rule& r = d.rules_[json_key_to_rule(key)];
     r.name = json_key_to_rule(key);
     r.um = v;
-    r.sources.push_back({fs::relative(json, dir).string(), int(i + 1), "json"});
+    r.sources.push_back({json_rel, int(i + 1), "json"});
   }
   if (grid_um <= 0) throw DeckError(json.string() + ": no \"grid\" entry");
   d.grid_nm_ = std::lround(grid_um * 1000.0);
 
   // 2. Which per-section deck reads each json key (for the report: where it is checked).
-  const std::regex use(R"re(drc_rules\['([A-Za-z0-9_]+)'\])re");
   for (const auto& e : fs::recursive_directory_iterator(decks)) {
     if (e.path().extension() != ".drc" || e.path() == maximal) continue;
     auto lines = read_lines(e.path());
+    const std::string rel = fs::relative(e.path(), dir).string();
     for (size_t i = 0; i < lines.size(); ++i)
-      for (std::sregex_iterator it(lines[i].begin(), lines[i].end(), use), end; it != end; ++it) {
-        auto name = json_key_to_rule((*it)[1]);
+      for (const std::string& key : drc_rule_uses(lines[i])) {
+        auto name = json_key_to_rule(key);
         auto f = d.rules_.find(name);
         if (f != d.rules_.end())
-          f->second.sources.push_back({fs::relative(e.path(), dir).string(), int(i + 1), "deck"});
+          f->second.sources.push_back({rel, int(i + 1), "deck"});
       }
   }
 
   // 3. The maximal deck hard-codes its values: take each from its output() line and check it
   //    against the literal used in the rule body, so a message that lies is caught.
-  const std::regex out(R"re(output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)\)?"\))re");
-  const std::regex lit(R"re(([0-9]+\.[0-9]+|[0-9]+)\.um2?\b)re");  // a literal the body checks
-  const std::regex num(R"re([0-9]+\.[0-9]+)re");
   auto ml = read_lines(maximal);
+  const std::string maximal_rel = fs::relative(maximal, dir).string();
+  // The literals of each line, read once: a rule body is searched back to its "-> " line.
+  std::vector<std::vector<double>> lits(ml.size()), decs(ml.size());
+  for (size_t i = 0; i < ml.size(); ++i) {
+    lits[i] = um_literals(ml[i]);
+    decs[i] = decimals(ml[i]);
+  }
   size_t body_start = 0;
   for (size_t i = 0; i < ml.size(); ++i) {
     if (ml[i].find("-> ") != std::string::npos) body_start = i;
-    std::smatch m;
-    if (!std::regex_search(ml[i], m, out)) continue;
-    const std::string name = m[1];
-    const double v = std::stod(m[2]);
+    std::string name, val;
+    if (!output_rule(ml[i], name, val)) continue;
+    const double v = std::stod(val);
     bool has_lit = false, agrees = false;
     for (size_t j = body_start; j <= i; ++j)
-      for (std::sregex_iterator it(ml[j].begin(), ml[j].end(), lit), end; it != end; ++it) {
+      for (double x : lits[j]) {
         has_lit = true;
-        if (std::fabs(std::stod((*it)[1]) - v) < 1e-9) agrees = true;
+        if (std::fabs(x - v) < 1e-9) agrees = true;
       }
     for (size_t j = body_start; has_lit && !agrees && j <= i; ++j)  // e.g. (0.29*0.5).um
-      for (std::sregex_iterator it(ml[j].begin(), ml[j].end(), num), end; it != end; ++it)
-        if (std::fabs(std::stod((*it)[0]) - v) < 1e-9) agrees = true;
+      for (double x : decs[j])
+        if (std::fabs(x - v) < 1e-9) agrees = true;
     Rule& r = d.rules_[name];
     if (r.name.empty()) {
       r.name = name;
@@ -108,7 +233,7 @@ Deck Deck::load(const std::string& drc_dir) {
     } else if (std::fabs(r.um - v) > 1e-9) {
       r.um = std::nan("");  // the two sources disagree: an error if the generator asks for it
     }
-    std::string where = fs::relative(maximal, dir).string();
+    const std::string& where = maximal_rel;
     if (has_lit && !agrees) r.um = std::nan("");  // message and body disagree: an error if asked for
     r.sources.push_back({where, int(i + 1), "maximal"});
   }
@@ -148,6 +273,17 @@ const Rule& Deck::fetch(const std::string& name, bool area) const {
   return r;
 }
 
+std::vector<std::string> Deck::names() const {
+  std::vector<std::string> r;
+  for (auto& kv : rules_) r.push_back(kv.first);
+  return r;
+}
+
+void Deck::note_used(const std::vector<std::string>& names) {
+  for (auto& n : names)
+    if (used_.insert(n).second) used_order_.push_back(n);
+}
+
 long Deck::len(const std::string& name) const { return fetch(name, false).grid; }
 long Deck::area(const std::string& name) const { return fetch(name, true).grid; }
 
@@ -161,15 +297,30 @@ std::map<std::string, LayerNum> load_layers(const std::string& lyp_path) {
   // Each <properties> block of the lyp holds <name>Activ.drawing</name> then <source>1/0</source>.
   auto lines = read_lines(lyp_path);
   std::map<std::string, LayerNum> out;
-  const std::regex nm(R"(<name>([A-Za-z0-9_]+\.[A-Za-z0-9_]+)</name>)");
-  const std::regex src(R"(<source>([0-9]+)/([0-9]+)</source>)");
   std::string name;
   for (auto& l : lines) {
-    std::smatch m;
-    if (std::regex_search(l, m, nm)) name = m[1];
-    else if (std::regex_search(l, m, src) && !name.empty()) {
-      out[name] = {std::stoi(m[1]), std::stoi(m[2])};
-      name.clear();
+    // <name>([A-Za-z0-9_]+\.[A-Za-z0-9_]+)</name>, else <source>([0-9]+)/([0-9]+)</source>
+    std::string found;
+    for (size_t p = l.find("<name>"); p != std::string::npos && found.empty(); p = l.find("<name>", p + 1)) {
+      const size_t a0 = p + 6, a1 = skip_while(l, a0, is_word);
+      if (a1 == a0 || a1 >= l.size() || l[a1] != '.') continue;
+      const size_t b1 = skip_while(l, a1 + 1, is_word);
+      if (b1 > a1 + 1 && starts(l, b1, "</name>")) found = l.substr(a0, b1 - a0);
+    }
+    if (!found.empty()) {
+      name = found;
+      continue;
+    }
+    for (size_t p = l.find("<source>"); p != std::string::npos; p = l.find("<source>", p + 1)) {
+      const size_t a0 = p + 8, a1 = skip_while(l, a0, is_digit);
+      if (a1 == a0 || a1 >= l.size() || l[a1] != '/') continue;
+      const size_t b1 = skip_while(l, a1 + 1, is_digit);
+      if (b1 == a1 + 1 || !starts(l, b1, "</source>")) continue;
+      if (!name.empty()) {
+        out[name] = {std::stoi(l.substr(a0, a1 - a0)), std::stoi(l.substr(a1 + 1, b1 - a1 - 1))};
+        name.clear();
+      }
+      break;
     }
   }
   if (out.empty()) throw DeckError(lyp_path + ": no layers found");
@@ -181,18 +332,29 @@ TechLef load_tech_lef(const std::string& path, long grid_nm) {
   TechLef t;
   t.file = path;
   std::string layer;
-  const std::regex lay(R"(^\s*LAYER\s+(\S+)\s*$)");
-  const std::regex kv(R"(^\s*(PITCH|WIDTH)\s+([0-9.]+)\s*;)");
   for (size_t i = 0; i < lines.size(); ++i) {
-    std::smatch m;
-    if (std::regex_match(lines[i], m, lay)) layer = m[1];
-    else if (std::regex_search(lines[i], m, kv)) {
-      long v = std::lround(std::stod(m[2]) * 1000.0);
-      if (v % grid_nm) throw DeckError(path + ":" + std::to_string(i + 1) + ": off-grid " + std::string(m[1]));
+    const std::string& l = lines[i];
+    size_t p = skip_space(l, 0);
+    if (starts(l, p, "LAYER") && p + 5 < l.size() && is_space(l[p + 5])) {  // ^\s*LAYER\s+(\S+)\s*$
+      const size_t n0 = skip_space(l, p + 5), n1 = skip_while(l, n0, [](char c) { return !is_space(c); });
+      if (n1 > n0 && skip_space(l, n1) == l.size()) {
+        layer = l.substr(n0, n1 - n0);
+        continue;
+      }
+    }
+    // ^\s*(PITCH|WIDTH)\s+([0-9.]+)\s*;
+    const std::string key = starts(l, p, "PITCH") ? "PITCH" : starts(l, p, "WIDTH") ? "WIDTH" : "";
+    if (key.empty() || p + 5 >= l.size() || !is_space(l[p + 5])) continue;
+    const size_t v0 = skip_space(l, p + 5), v1 = skip_while(l, v0, [](char c) { return is_digit(c) || c == '.'; });
+    const size_t semi = skip_space(l, v1);
+    if (v1 == v0 || semi >= l.size() || l[semi] != ';') continue;
+    {
+      long v = std::lround(std::stod(l.substr(v0, v1 - v0)) * 1000.0);
+      if (v % grid_nm) throw DeckError(path + ":" + std::to_string(i + 1) + ": off-grid " + key);
       v /= grid_nm;
-      if (layer == "Metal1" && m[1] == "PITCH" && !t.m1_pitch) t.m1_pitch = v;
-      if (layer == "Metal2" && m[1] == "PITCH" && !t.m2_pitch) t.m2_pitch = v;
-      if (layer == "Metal1" && m[1] == "WIDTH" && !t.m1_width) t.m1_width = v;
+      if (layer == "Metal1" && key == "PITCH" && !t.m1_pitch) t.m1_pitch = v;
+      if (layer == "Metal2" && key == "PITCH" && !t.m2_pitch) t.m2_pitch = v;
+      if (layer == "Metal1" && key == "WIDTH" && !t.m1_width) t.m1_width = v;
     }
   }
   if (!t.m1_pitch || !t.m2_pitch || !t.m1_width)

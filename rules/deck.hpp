@@ -43,7 +43,11 @@ class Deck {
   const Rule& rule(const std::string& name) const;
   // Rules that the generator asked for, in order of first use.
   const std::vector<std::string>& used() const { return used_order_; }
+  // Records rules as used (those a copy of this deck used), keeping the order of first use.
+  void note_used(const std::vector<std::string>& names);
   const std::string& dir() const { return dir_; }
+  // Every rule name parsed, sorted.
+  std::vector<std::string> names() const;
 
  private:
   const Rule& fetch(const std::string& name, bool area) const;

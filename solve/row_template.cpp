@@ -11,11 +11,12 @@ RowSpec load_row_spec(const std::string& path) {
   if (!in) throw std::runtime_error("cannot read row spec " + path);
   RowSpec s;
   s.file = path;
-  const std::regex kv(R"(^\s*([a-z_]+)\s+([0-9.]+)\s*(#.*)?$)");
+  static const std::regex blank(R"(^\s*(#.*)?$)");  // built once
+  static const std::regex kv(R"(^\s*([a-z_]+)\s+([0-9.]+)\s*(#.*)?$)");
   int n = 0, got = 0;
   for (std::string l; std::getline(in, l);) {
     ++n;
-    if (std::regex_match(l, std::regex(R"(^\s*(#.*)?$)"))) continue;
+    if (std::regex_match(l, blank)) continue;
     std::smatch m;
     if (!std::regex_match(l, m, kv)) throw std::runtime_error(path + ":" + std::to_string(n) + ": cannot parse '" + l + "'");
     const std::string k = m[1];

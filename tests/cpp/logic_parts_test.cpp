@@ -76,13 +76,19 @@ int main(int argc, char** argv) {
         // lower bound that prunes the ordering search).
         Model m(name + "_columns");
         const Columns C = add_column_vars(D, T, s, s2, m);
-        add_column_spacing(d, D, s, f, s2, C, m);
+        add_column_spacing(column_spacing(d, D, f, s2), s, C, m);
         m.minimize(C.k, "width in sites");
         m.solve();
+        // ... and the longest path through the spacing is that very optimum.
+        const long lb = columns_min_sites(column_spacing(d, D, f, s2), s, T, int(s2.size()));
+        if (lb != m.val(C.k)) {
+          bound_ok = false;
+          why = "longest path " + std::to_string(lb) + " != columns alone " + std::to_string(m.val(C.k));
+        }
         // Columns, trunks and ties together, drawn: Metal1 of different nets keeps M1.b.
         Model m2(name);
         const Columns C2 = add_column_vars(D, T, s, s2, m2);
-        add_column_spacing(d, D, s, f, s2, C2, m2);
+        add_column_spacing(column_spacing(d, D, f, s2), s, C2, m2);
         std::vector<long> hw;
         try {
           hw = add_trunks(d, D, T, s2, el, C2, m2);
