@@ -11,7 +11,7 @@ NPROC   := $(shell nproc)
 SRC     := $(wildcard app/*.cpp rules/*.[ch]pp solve/*.[ch]pp generate/*.[ch]pp tests/cpp/*.cpp) CMakeLists.txt
 CELLS   := $(wildcard cells/*.cell cells/*.cdl) cells/row.spec
 
-.PHONY: all test rules clean update bench
+.PHONY: all test rules clean update bench bench-generator
 # Everything is built under build/; the committed copies in lib/ and docs/ are compared with it
 # by `make test` and refreshed only by `make update`.
 all: build/row.json build/docs/cells.md build/pex/.done build/lib/.done build/docs/datasheets/.done
@@ -60,11 +60,16 @@ update: all
 	cp build/docs/cells.md docs/cells.md
 	mkdir -p docs/datasheets && cp build/docs/datasheets/*.md docs/datasheets/
 
-# Time characterising the whole library at all corners from nothing (no cache).
-bench: build/pex/.done
+# Time the generator (all CPUs, then two) and characterising the whole library at all
+# corners from nothing (no cache).
+bench: bench-generator build/pex/.done
 	rm -rf build/char/bench
 	/usr/bin/time -f "characterisation, all cells, all corners: %e s wall" \
 	  $(PY) characterize/char.py --out build/char/bench/lib --work build/char/bench --no-cache
+
+bench-generator: $(ORTAP)
+	$(PY) tools/bench_generator.py
+	$(PY) tools/bench_generator.py --cpus 0,1
 
 rules: $(ORTAP)
 	$(ORTAP) rules

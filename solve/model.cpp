@@ -42,6 +42,11 @@ static z3::expr to_z3(z3::context& c, const std::vector<z3::expr>& v, const Lin&
 void Model::solve() {
   z3::context c;
   z3::optimize opt(c);
+  // Without elim_01 z3 rewrites 0/1 variables into pseudo-Boolean form first, which made these
+  // small models 5 to 40 times slower (taps 0.8 s -> 0.02 s) and changed no optimum found.
+  z3::params p(c);
+  p.set("elim_01", false);
+  opt.set(p);
   std::vector<z3::expr> v;
   for (auto& x : vars_) {
     v.push_back(c.int_const(x.name.c_str()));
