@@ -10,7 +10,7 @@ our own (`hvxSite`), solved with z3 under rule values parsed from the kit's KLay
     make test   # every check (CI runs this through .ci/run)
 
 `make` writes only under `build/`; the committed views (`lib/`, `docs/`) are compared with it by
-`make test` and refreshed by `make update`. `make bench` times characterisation from nothing.
+`make test` and refreshed by `make update`. `make bench` times the generator and characterisation from nothing.
 
 Needs what the `chip` machine has: `$PDK_ROOT` with `ihp-sg13g2`, g++ 12, cmake, Boost headers,
 Python 3.11 as `python3`, KLayout with its Python at `$PYTHON_EXE` (for the kit's `run_drc.py`).
@@ -71,7 +71,17 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    the gap (0/1 variables stack trunks whose spans meet), straps that must clear other nets'
    straps, split gate columns (decaps), neighbouring fingers of one gate joined by a poly bar
    in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
-   exported for CP-SAT.
+   exported for CP-SAT. The model is built family by family (`logic_parts.hpp`):
+   `logic_slots.cpp` (columns, poly-bar runs, nets), `logic_columns.cpp` (positions,
+   contacts, spacing), `logic_trunks.cpp` (trunks and clearances), `logic_draw.cpp`
+   (geometry); `tests/cpp/logic_parts_test.cpp` runs each family alone.
+4. Every candidate model (ordering x gate-contact choice) of every cell goes to one pool of
+   threads (`ortap build --jobs N`, default the CPUs the process may use; each model in its own
+   z3 context). A model whose width bound (the longest path through its column spacing, which
+   the full model only adds to) exceeds a width in hand is not solved. The winner is the least
+   objective vector, ties to the earliest candidate, so any number of threads writes the same
+   bytes. `OUT/generate_report.json` gives the deck parse, each phase and, per cell, the
+   orderings, models solved and pruned, their summed solve time and the cell's wall span.
 
 ## Views
 
@@ -216,7 +226,9 @@ and the LEFs.
 | what | command | figure |
 |---|---|---|
 | whole CI on a clean clone (venvs, C++ build, cells, kpex, characterisation from nothing, three block flows with sign-off, 287 tests) | `CI=true bash .ci/run` | 11 min 14 s wall on 8 cores; 29 min 17 s pinned to 2 cores (`taskset -c 0,1`, the commit before the Metal4 pin) (2026-12-16) |
-| solve and write every cell | `build/bin/ortap build` | under 1 s |
+| generator, whole library (deck, row template, taps, 15 device cells with 209 candidate models, GDS, LEF) | `make bench-generator` (`tools/bench_generator.py`, least of 3 runs) | 1.27 s (8 cores), 1.39 s (`taskset -c 0,1`); 2.2-2.5 s with `--jobs 1`; 10-14 s before #16. Measured at load average 25 on the shared 8-core machine, so the 8-core figure is not an idle one (2026-12-16) |
+| generator, slowest cell (hvx_spare_a: 48 orderings, 144 models, none pruned) | same | 0.74 s wall (8 cores), 0.87 s (2 cores); its models' solve times sum to 1.7 s on 2 cores |
+| deck parse (json, 40 section decks, `sg13g2_maximal.drc`) | same (`deck_parse_s` in `build/generate_report.json`) | 3-12 ms (52 ms with `std::regex`) |
 | kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 20.3 s (8 cores), 72.9 s (2 cores) |
