@@ -238,6 +238,13 @@ and the LEFs.
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
 
+Not met (no list that `make test` prints exists yet; these go into it when it does):
+
+| what | target | measured | command |
+|---|---|---|---|
+| pin access (#12): signal pins with two on-grid points where a Via1 and its Metal1 enclosure (V1.a, V1.c, endcap V1.c1) fit inside the pin, on the platform's tracks | every pin | 1 of 27 (26 have none: 0.30 um input pads centred between Metal2 tracks, 0.16 um output straps); the kit's own cells, on the tech LEF's tracks, 245 of 283 have at least one | `python checks/pin_access.py lib/hvx.lef --tracks flow/platform/hvx/make_tracks.tcl` |
+| generator (#16): no cell over 1 s | every cell | hvx_spare_a: 0.74 s wall (8 cores), 0.87 s (2 cores), but its 144 models take 1.7 s of solve time summed (no bound prunes one: every ordering has the same column width) | `make bench-generator` |
+
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
 
 | step | what it checks | wall s, 8 cores | wall s, 2 cores | tests |
