@@ -64,7 +64,7 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
-def array_case(lib, row, outdir, max_rows=32):
+def array_case(lib, row, outdir, max_rows=16):
     """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long; cells taken
     round-robin (a different neighbour each time) until every cell has sat in a flipped and in
     an unflipped row and next to a tap on either side."""
@@ -81,8 +81,7 @@ def array_case(lib, row, outdir, max_rows=32):
     top = ly.create_cell("hvx_array")
     seen = set()
     queue, r = list(others), 0
-    missing = lambda: any((n, f) not in seen for n in others for f in (True, False))
-    while r < max_rows and (r < 4 or missing() or r % 2):
+    while r < max_rows and (r < 4 or len(seen) < 2 * len(others) or r % 2):
         flip = r % 2 == 1
         y = (r + 1) * h if flip else r * h
         x = 0

@@ -37,14 +37,12 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   std::vector<Slot> sl = make_slots(s, c, f, ord);
   join_gate_runs(sl, pad_choice);
   std::vector<Element> el = make_elements(s, sl);
-  mark_pins(el, c, D);
 
   Model m(s.name);
   const Lin zero = m.constant(0);
   const Columns C = add_column_vars(D, T, s, sl, m);
   add_column_spacing(column_spacing(d, D, f, sl), s, C, m);
   const std::vector<long> hw = add_trunks(d, D, T, sl, el, C, m);
-  const PinVars pins = add_pin_access(s, D, T, sl, el, hw, C, m);
   TieVars ties = add_ties(d, T, m, C.W, zero + phase, "", 1, false);
 
   m.minimize(C.k, "width in sites");
@@ -57,9 +55,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   for (auto& e : el) ysum = ysum + e.y;
   m.maximize(total_c, "diffusion contacts");
   m.maximize(ties.n[0] + ties.n[1], "tie contacts");
-  m.minimize(xsum + ysum + pins.extent, "columns left, trunks low, pads short (a unique answer)");
+  m.minimize(xsum + ysum, "columns left, trunks low (a unique answer)");
   m.solve();
-  CellLayout L = draw_ordering(d, D, T, phase, s, c, f, sl, el, hw, C, pins, ties, m);
+  CellLayout L = draw_ordering(d, D, T, phase, s, c, f, sl, el, hw, C, ties, m);
   return {L, m, m.objective_values()};
 }
 

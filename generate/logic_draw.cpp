@@ -9,9 +9,10 @@ namespace ortap::logic {
 CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,
                          const CdlCell& c, const std::vector<Finger> f[2], const std::vector<Slot>& sl,
                          const std::vector<Element>& el, const std::vector<long>& hw, const Columns& C,
-                         const PinVars& pins, const TieVars& ties, const Model& m) {
+                         const TieVars& ties, const Model& m) {
   const int S = int(sl.size());
-  const long a = D.a, cb = D.cb, cc = D.cc, m1c1 = D.m1c1, pad_half = D.pad_half;
+  const long a = D.a, cb = D.cb, cc = D.cc, m1c1 = D.m1c1, pad_half = D.pad_half, strap_hw = D.strap_hw,
+             trunk_hw = D.trunk_hw;
   const long* strip_top = D.strip_top;
   CellLayout L = row_background(s.name, T, m.val(C.W));
   draw_ties(T, m, ties, phase, L);
@@ -55,10 +56,7 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         const long yc = ypad[side];
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
-        if (!sx.split && pins.pad_hi[i].t.size())  // the pad, drawn tall for pin access if so solved
-          add_m1(net, {xc - pad_half, m.val(pins.pad_lo[i]), xc + pad_half, m.val(pins.pad_hi[i])});
-        else
-          add_m1(net, {xc - pad_half, yc - pad_half, xc + pad_half, yc + pad_half});
+        add_m1(net, {xc - pad_half, yc - pad_half, xc + pad_half, yc + pad_half});
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
       continue;
@@ -88,11 +86,10 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         (side ? y1 : y0) = side ? T.height : 0;
         (side ? y0 : y1) = side ? std::min(y0, m.val(el[o].y) - hw[o]) : std::max(y1, m.val(el[o].y) + hw[o]);
       } else if (o >= 0) {
-        if (side == 0) y1 = std::max(y1, m.val(el[o].y) + el[o].bar_hw);
-        else y0 = std::min(y0, m.val(el[o].y) - el[o].bar_hw);
+        if (side == 0) y1 = std::max(y1, m.val(el[o].y) + trunk_hw);
+        else y0 = std::min(y0, m.val(el[o].y) - trunk_hw);
       }
       const std::string net = sx.node[side];
-      const long strap_hw = strap_hw_at(D, sx);
       add_m1(net, {xv(i) - strap_hw, y0, xv(i) - strap_hw + 2 * strap_hw, y1});
       if (!label_at.count(net)) label_at[net] = {xv(i), (y0 + y1) / 2};
     }
@@ -100,9 +97,8 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
   for (size_t e = 0; e < el.size(); ++e) {
     if (el[e].lo == el[e].hi) continue;
     const long y = m.val(el[e].y);
-    auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw_at(D, sl[i]); };
-    const long bh = el[e].bar_hw;
-    add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - bh, xv(el[e].hi) + end_hw(el[e].hi), y + bh});
+    auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw; };
+    add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - trunk_hw, xv(el[e].hi) + end_hw(el[e].hi), y + trunk_hw});
   }
   for (auto& [net, at] : label_at)
     if (c.is_pin(net) && !is_rail(net)) L.labels.push_back({net, "Metal1.text", at.first, at.second});

@@ -2,7 +2,6 @@
 //   logic_slots.cpp    columns of the row (slots), poly-bar runs, Metal1 elements (nets)
 //   logic_columns.cpp  contact counts, column spacing, cell edges
 //   logic_trunks.cpp   trunk heights, straps reaching trunks, trunk/strap/trunk clearances
-//   logic_pins.cpp     pin access: every signal pin offers two Via1 points on the track grid
 //   logic_draw.cpp     the solved model drawn as geometry
 // The ties under the rails are cells.cpp's add_ties/draw_ties, shared with the tap cells.
 // Each family adds its variables and constraints in a fixed order, so a model is reproducible.
@@ -36,7 +35,6 @@ struct Slot {
   long act_w[2] = {0, 0};  // Activ height at this column
   int owner[2] = {-1, -1}; // element that this strap reaches (-1: rail strap or pin-only strap)
   bool rail[2] = {false, false};
-  bool pin_strap[2] = {false, false};  // a contacted strap of a signal pin: wide enough for Via1
   // gate slot:
   int fing[2] = {-1, -1};
   std::string gnet[2];
@@ -53,8 +51,6 @@ struct Element {
   std::string net;
   int lo = 1 << 30, hi = -1;  // slot span
   bool pads = false;
-  bool pin = false;   // a signal pin of the cell
-  long bar_hw = 0;    // half height of its drawn trunk
   std::vector<int> n_pad_slots, p_pad_slots;  // split-column pad sides, for their order
   Lin y;
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
@@ -69,16 +65,8 @@ struct Dims {
   long pad_half;   // square gate pad large enough for M1.d
   long trunk_hw, gate_space, half_actb, half_m1b;
   long strip_top[2];  // gap-side edge of each diffusion strip
-  // Pin access: a Via1 (V1.a) with its Metal1 enclosure, V1.c on two opposite sides and the
-  // endcap V1.c1 on the other two; x on the Metal2 tracks, y on the Metal1 tracks (offset 0).
-  long via_side;  // V1.a/2 + V1.c: half width of the enclosure across its endcaps
-  long via_cap;   // V1.a/2 + V1.c1: half length to the end of an endcap
-  long m1_pitch, m2_pitch;
   Dims(const Deck& d, const RowTemplate& T);
 };
-
-// Half width of the Metal1 strap over a diffusion column (wider for a signal pin).
-long strap_hw_at(const Dims& D, const Slot& ds);
 
 // ---- logic.cpp
 // The gate fingers of a CDL cell (N, P), on the grid; errors name the CDL file and line.
@@ -92,8 +80,6 @@ std::vector<Slot> make_slots(const CellSpec& s, const CdlCell& c, const std::vec
 void join_gate_runs(std::vector<Slot>& sl, int pad_choice);
 // One element per signal net with a strap or gate pad; rail-tied gates join a rail strap.
 std::vector<Element> make_elements(const CellSpec& s, std::vector<Slot>& sl);
-// Which elements are signal pins (their trunks are drawn tall enough for a Via1).
-void mark_pins(std::vector<Element>& el, const CdlCell& c, const Dims& D);
 
 // ---- logic_columns.cpp
 struct Columns {
@@ -130,22 +116,10 @@ void cont_span(const Dims& D, const Slot& ds, int side, const Lin& ncont, Lin& l
 std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
                              std::vector<Element>& el, const Columns& C, Model& m);
 
-// ---- logic_pins.cpp
-// Each signal pin gets two access points one of three ways, chosen by the solver: its trunk on a
-// Metal1 track, long enough for two Metal2 tracks; or one of its straps on a Metal2 track,
-// long enough for two Metal1 tracks; or one of its gate pads on a Metal2 track, drawn tall
-// enough for two Metal1 tracks (pad_lo/pad_hi per slot, clear of the trunks crossing it).
-struct PinVars {
-  std::vector<Lin> pad_lo, pad_hi;  // per slot: the gate pad's Metal1 extent (gate slots with a pad)
-  Lin extent;                       // sum of the pads' heights, kept least (a unique answer)
-};
-PinVars add_pin_access(const CellSpec& s, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
-                       const std::vector<Element>& el, const std::vector<long>& hw, const Columns& C, Model& m);
-
 // ---- logic_draw.cpp
 CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,
                          const CdlCell& c, const std::vector<Finger> f[2], const std::vector<Slot>& sl,
                          const std::vector<Element>& el, const std::vector<long>& hw, const Columns& C,
-                         const PinVars& pins, const TieVars& ties, const Model& m);
+                         const TieVars& ties, const Model& m);
 
 }  // namespace ortap::logic

@@ -25,15 +25,6 @@ Dims::Dims(const Deck& d, const RowTemplate& T) {
   half_m1b = (m1b + 1) / 2;
   strip_top[0] = T.n1;
   strip_top[1] = T.p0;
-  via_side = d.len("V1.a") / 2 + d.len("V1.c");
-  via_cap = d.len("V1.a") / 2 + d.len("V1.c1");
-  if (d.len("V1.a") % 2) throw std::runtime_error("V1.a is an odd number of grid steps: no Via1 centred on a track");
-  m1_pitch = T.m1_pitch;
-  m2_pitch = T.m2_pitch;
-}
-
-long strap_hw_at(const Dims& D, const Slot& ds) {
-  return ds.pin_strap[0] || ds.pin_strap[1] ? std::max(D.strap_hw, D.via_side) : D.strap_hw;
 }
 
 std::vector<Slot> make_slots(const CellSpec& s, const CdlCell& c, const std::vector<Finger> f[2], const Ordering& ord) {
@@ -70,7 +61,6 @@ std::vector<Slot> make_slots(const CellSpec& s, const CdlCell& c, const std::vec
         const std::string& n = ds.node[side];
         ds.contact[side] = ds.island_end || is_rail(n) || c.is_pin(n) || uses[n] > 1;
         ds.rail[side] = ds.contact[side] && n == (side ? "VDD" : "VSS");
-        ds.pin_strap[side] = ds.contact[side] && !is_rail(n) && c.is_pin(n);
         if (ds.contact[side] && is_rail(n) && !ds.rail[side])
           throw std::runtime_error(s.name + ": " + n + " on the " + (side ? "P" : "N") + " diffusion is not supported");
       }
@@ -187,17 +177,6 @@ std::vector<Element> make_elements(const CellSpec& s, std::vector<Slot>& sl) {
       el[e].cover(i);
     }
   return el;
-}
-
-}  // namespace ortap::logic
-
-namespace ortap::logic {
-
-void mark_pins(std::vector<Element>& el, const CdlCell& c, const Dims& D) {
-  for (auto& e : el) {
-    e.pin = c.is_pin(e.net) && !is_rail(e.net);
-    e.bar_hw = e.pin ? std::max(D.trunk_hw, D.via_side) : D.trunk_hw;
-  }
 }
 
 }  // namespace ortap::logic

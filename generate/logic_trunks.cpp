@@ -14,7 +14,7 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
   const long pad_ylo = T.n1 + d.len("Cnt.e") + a / 2, pad_yhi = T.p0 - d.len("Cnt.e") - a / 2;
   std::vector<long> hw(el.size());
   for (size_t e = 0; e < el.size(); ++e) {
-    hw[e] = el[e].pads ? std::max(D.pad_half, el[e].bar_hw) : el[e].bar_hw;
+    hw[e] = el[e].pads ? D.pad_half : D.trunk_hw;
     el[e].y = m.var("y_" + el[e].net + "_" + std::to_string(e), 0, T.height);
     m.ge(el[e].y, zero + (ylo + hw[e]), el[e].net + ": trunk above the VSS rail");
     m.le(el[e].y, zero + (yhi - hw[e]), el[e].net + ": trunk below the VDD rail");

@@ -2,7 +2,6 @@
 
 #include <z3++.h>
 
-#include <mutex>
 #include <sstream>
 #include <stdexcept>
 
@@ -41,11 +40,6 @@ static z3::expr to_z3(z3::context& c, const std::vector<z3::expr>& v, const Lin&
 }
 
 void Model::solve() {
-  // z3's older simplex-based arithmetic (smt.arith.solver=2) solves the library's models with
-  // pin access in 70 % of the time (10.5 s -> 7.2 s of CPU, same layouts). A global parameter:
-  // set once, before any context of any thread.
-  static std::once_flag once;
-  std::call_once(once, [] { z3::set_param("smt.arith.solver", 2); });
   z3::context c;
   z3::optimize opt(c);
   // Without elim_01 z3 rewrites 0/1 variables into pseudo-Boolean form first, which made these

@@ -69,7 +69,6 @@ int main(int argc, char** argv) {
         std::vector<Element> el;
         try {
           el = make_elements(s, s2);
-          mark_pins(el, c, D);
         } catch (const std::runtime_error&) {
           continue;  // an ordering the generator rejects as well
         }
@@ -93,11 +92,10 @@ int main(int argc, char** argv) {
         std::vector<long> hw;
         try {
           hw = add_trunks(d, D, T, s2, el, C2, m2);
-          const PinVars pins = add_pin_access(s, D, T, s2, el, hw, C2, m2);
           TieVars ties = add_ties(d, T, m2, C2.W, m2.constant(0), "", 1, false);
           m2.minimize(C2.k, "width in sites");
           m2.solve();
-          CellLayout L = draw_ordering(d, D, T, 0, s, c, f, s2, el, hw, C2, pins, ties, m2);
+          CellLayout L = draw_ordering(d, D, T, 0, s, c, f, s2, el, hw, C2, ties, m2);
           drawn_any = true;
           // The columns-only width is a lower bound of this ordering's full width.
           if (m.val(C.k) > m2.val(C2.k)) {

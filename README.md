@@ -73,19 +73,8 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
    exported for CP-SAT. The model is built family by family (`logic_parts.hpp`):
    `logic_slots.cpp` (columns, poly-bar runs, nets), `logic_columns.cpp` (positions,
-   contacts, spacing), `logic_trunks.cpp` (trunks and clearances), `logic_pins.cpp` (pin
-   access), `logic_draw.cpp` (geometry); `tests/cpp/logic_parts_test.cpp` runs each family
-   alone.
-   Pin access (#12): every signal pin offers two points on the platform's track grid (x on a
-   Metal2 track at 0.48, y on a Metal1 track at 0.42, offsets 0 as `make_tracks.tcl` sets)
-   where a Via1 with its Metal1 enclosure (V1.a, V1.c, endcap V1.c1, from the deck) lies inside
-   the pin. The solver picks one of three ways per pin, each behind a 0/1 variable: the net's
-   trunk on a Metal1 track over two Metal2 tracks; one of its straps (signal-pin straps are
-   drawn V1.a + 2 V1.c wide) centred on a Metal2 track over two Metal1 tracks; or one of its
-   gate pads centred on a Metal2 track and drawn tall over two Metal1 tracks, clear of the
-   trunks crossing it. Antenna cells put their diode bar on a Metal2 track the same way. It
-   costs one site on each logic and tie cell (inv_1 3 -> 4 sites, spare_a 16 -> 17).
-   `checks/pin_access.py` counts the points from the LEF and the platform's tracks.
+   contacts, spacing), `logic_trunks.cpp` (trunks and clearances), `logic_draw.cpp`
+   (geometry); `tests/cpp/logic_parts_test.cpp` runs each family alone.
 4. Every candidate model (ordering x gate-contact choice) of every cell goes to one pool of
    threads (`ortap build --jobs N`, default the CPUs the process may use; each model in its own
    z3 context). A model whose width bound (the longest path through its column spacing, which
@@ -168,12 +157,6 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
   forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
-- every signal pin of `build/lef/hvx.lef` has two access points on the platform's tracks
-  (`checks/pin_access.py`, itself checked on hand-drawn pins and on `sg13g2_inv_1` by hand);
-- the generator writes the same bytes with `--jobs 1`, more threads and the default; its report
-  lists every device cell's search; the deck parses in under 100 ms; each constraint family of
-  the device model, run alone on every device cell, keeps its promise (the width bound equals
-  the columns' own optimum and never exceeds the full model's; drawn Metal1 keeps M1.b);
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
@@ -259,6 +242,7 @@ Not met (no list that `make test` prints exists yet; these go into it when it do
 
 | what | target | measured | command |
 |---|---|---|---|
+| pin access (#12): signal pins with two on-grid points where a Via1 and its Metal1 enclosure (V1.a, V1.c, endcap V1.c1) fit inside the pin, on the platform's tracks | every pin | 1 of 27 (26 have none: 0.30 um input pads centred between Metal2 tracks, 0.16 um output straps); the kit's own cells, on the tech LEF's tracks, 245 of 283 have at least one | `python checks/pin_access.py lib/hvx.lef --tracks flow/platform/hvx/make_tracks.tcl` |
 | generator (#16): no cell over 1 s | every cell | hvx_spare_a: 0.74 s wall (8 cores), 0.87 s (2 cores), but its 144 models take 1.7 s of solve time summed (no bound prunes one: every ordering has the same column width) | `make bench-generator` |
 
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
