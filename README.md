@@ -157,6 +157,12 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
   forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
+- the generator writes the same bytes with `--jobs 1`, more threads and the default; its report
+  lists every device cell's search; the deck parses in under 100 ms; each constraint family of
+  the device model, run alone on every device cell, keeps its promise (the width bound equals
+  the columns' own optimum and never exceeds the full model's; drawn Metal1 keeps M1.b);
+- `checks/pin_access.py` (the pin-access count of the not-met list) is checked on hand-drawn
+  pins and on `sg13g2_inv_1` worked out by hand;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
@@ -242,7 +248,7 @@ Not met (no list that `make test` prints exists yet; these go into it when it do
 
 | what | target | measured | command |
 |---|---|---|---|
-| pin access (#12): signal pins with two on-grid points where a Via1 and its Metal1 enclosure (V1.a, V1.c, endcap V1.c1) fit inside the pin, on the platform's tracks | every pin | 1 of 27 (26 have none: 0.30 um input pads centred between Metal2 tracks, 0.16 um output straps); the kit's own cells, on the tech LEF's tracks, 245 of 283 have at least one | `python checks/pin_access.py lib/hvx.lef --tracks flow/platform/hvx/make_tracks.tcl` |
+| pin access (#12): signal pins with two on-grid points where a Via1 and its Metal1 enclosure (V1.a, V1.c, endcap V1.c1) fit inside the pin, on the platform's tracks | every pin | 1 of 27 (26 have none: 0.30 um input pads centred between Metal2 tracks, 0.16 um output straps); the kit's own cells, on the tech LEF's tracks, 245 of 283 have at least one | `python checks/pin_access.py lib/hvx.lef --tracks flow/platform/hvx/make_tracks.tcl`. Branch `speed-pins` meets it (every pin two points, DRC/LVS clean, CP-SAT agrees; one site more per logic cell, generator 3-4x the CPU) but its `hvx_aoi21_1` fails one characterisation bench (ngspice gmin and source stepping fail at fast, -40 C, all inputs high) |
 | generator (#16): no cell over 1 s | every cell | hvx_spare_a: 0.74 s wall (8 cores), 0.87 s (2 cores), but its 144 models take 1.7 s of solve time summed (no bound prunes one: every ordering has the same column width) | `make bench-generator` |
 
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
