@@ -16,12 +16,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 STEPS = [  # (step, what it checks, test files)
     ("rules+solver", "deck parsing, z3 = CP-SAT, bad input, docs current",
-     ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py"]),
+     ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py", "test_logic_parts.py",
+      "test_generator_speed.py"]),
     ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py"]),
     ("verdicts", "LVS/DRC verdicts refuse crashes (planted); the not-met list's form and release gate",
      ["test_signoff_verdicts.py", "test_not_met.py"]),
     ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),
-    ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
+    ("views", "LEF read by OpenROAD and against layout, XOR with the kit, pin access",
+     ["test_lef.py", "test_kit_xor.py", "test_pin_access.py"]),
     ("extraction", "klayout-pex netlists", ["test_extract.py"]),
     ("characterisation", "Liberty, re-simulation, Verilog against ngspice, STA on a path",
      ["test_char.py", "test_cache_key.py", "test_verilog_dc.py", "test_sta_path.py", "test_leakage.py"]),

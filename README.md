@@ -10,7 +10,7 @@ our own (`hvxSite`), solved with z3 under rule values parsed from the kit's KLay
     make test   # every check (CI runs this through .ci/run)
 
 `make` writes only under `build/`; the committed views (`lib/`, `docs/`) are compared with it by
-`make test` and refreshed by `make update`. `make bench` times characterisation from nothing.
+`make test` and refreshed by `make update`. `make bench` times the generator and characterisation from nothing.
 
 Needs what the `chip` machine has: `$PDK_ROOT` with `ihp-sg13g2`, g++ 12, cmake, Boost headers,
 Python 3.11 as `python3`, KLayout with its Python at `$PYTHON_EXE` (for the kit's `run_drc.py`).
@@ -79,7 +79,17 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    the gap (0/1 variables stack trunks whose spans meet), straps that must clear other nets'
    straps, split gate columns (decaps), neighbouring fingers of one gate joined by a poly bar
    in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
-   exported for CP-SAT.
+   exported for CP-SAT. The model is built family by family (`logic_parts.hpp`):
+   `logic_slots.cpp` (columns, poly-bar runs, nets), `logic_columns.cpp` (positions,
+   contacts, spacing), `logic_trunks.cpp` (trunks and clearances), `logic_draw.cpp`
+   (geometry); `tests/cpp/logic_parts_test.cpp` runs each family alone.
+4. Every candidate model (ordering x gate-contact choice) of every cell goes to one pool of
+   threads (`ortap build --jobs N`, default the CPUs the process may use; each model in its own
+   z3 context). A model whose width bound (the longest path through its column spacing, which
+   the full model only adds to) exceeds a width in hand is not solved. The winner is the least
+   objective vector, ties to the earliest candidate, so any number of threads writes the same
+   bytes. `OUT/generate_report.json` gives the deck parse, each phase and, per cell, the
+   orderings, models solved and pruned, their summed solve time and the cell's wall span.
 
 ## Views
 
@@ -254,6 +264,12 @@ hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this READM
   within 10 % of the Liberty at typ and hot on the independent bench with kpex parasitics;
   every datasheet has the typ, hot, fast-hot and well-junction lines; the README table equals
   `docs/leakage.md`; the antenna tool's leakage cost equals the Liberty's figures;
+- the generator writes the same bytes with `--jobs 1`, more threads and the default; its report
+  lists every device cell's search; the deck parses in under 100 ms; each constraint family of
+  the device model, run alone on every device cell, keeps its promise (the width bound equals
+  the columns' own optimum and never exceeds the full model's; drawn Metal1 keeps M1.b);
+- `checks/pin_access.py` (the pin-access count of the not-met list) is checked on hand-drawn
+  pins and on `sg13g2_inv_1` worked out by hand;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
@@ -406,7 +422,9 @@ and the LEFs.
 | what | command | figure |
 |---|---|---|
 | whole CI on a clean clone (venvs, C++ build, cells, kpex, characterisation from nothing, three block flows with sign-off, 287 tests) | `CI=true bash .ci/run` | 11 min 14 s wall on 8 cores; 29 min 17 s pinned to 2 cores (`taskset -c 0,1`, the commit before the Metal4 pin) (2026-12-16) |
-| solve and write every cell | `build/bin/ortap build` | under 1 s |
+| generator, whole library (deck, row template, taps, 15 device cells with 209 candidate models, GDS, LEF) | `make bench-generator` (`tools/bench_generator.py`, least of 3 runs) | 1.27 s (8 cores), 1.39 s (`taskset -c 0,1`); 2.2-2.5 s with `--jobs 1`; 10-14 s before #16. Measured at load average 25 on the shared 8-core machine, so the 8-core figure is not an idle one (2026-12-16) |
+| generator, slowest cell (hvx_spare_a: 48 orderings, 144 models, none pruned) | same | 0.74 s wall (8 cores), 0.87 s (2 cores); its models' solve times sum to 1.7 s on 2 cores |
+| deck parse (json, 40 section decks, `sg13g2_maximal.drc`) | same (`deck_parse_s` in `build/generate_report.json`) | 3-12 ms (52 ms with `std::regex`) |
 | kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 20.3 s (8 cores), 72.9 s (2 cores) |
@@ -418,6 +436,8 @@ and the LEFs.
 | ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134-155 s / 11-12 s (same machine, same load) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
+
+Figures not yet met stand in `docs/not_met.tsv`, which `make test` prints last.
 
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
 
