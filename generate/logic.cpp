@@ -58,7 +58,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   m.minimize(xsum + ysum, "columns left, trunks low (a unique answer)");
   m.solve();
   CellLayout L = draw_ordering(d, D, T, phase, s, c, f, sl, el, hw, C, ties, m);
-  return {L, m, m.objective_values()};
+  return {L, m, m.objective_costs()};
 }
 
 }  // namespace

@@ -78,9 +78,9 @@ long Model::val(const Lin& e) const {
   return s;
 }
 
-std::vector<long> Model::objective_values() const {
+std::vector<long> Model::objective_costs() const {
   std::vector<long> r;
-  for (auto& o : obj_) r.push_back(val(o.e));
+  for (auto& o : obj_) r.push_back(o.min ? val(o.e) : -val(o.e));
   return r;
 }
 

@@ -34,7 +34,8 @@ class Model {
   void solve();
   long val(const std::string& var) const;
   long val(const Lin& e) const;
-  std::vector<long> objective_values() const;
+  // Each objective as a cost (a maximised one negated): the least vector is the best answer.
+  std::vector<long> objective_costs() const;
   std::string to_json() const;
   const std::string& name() const { return name_; }
   // Constraints that hold with equality at the optimum: "what binds".
