@@ -358,10 +358,10 @@ To harden a design of your own with hvx:
 
 `flow/librelane/ctrl33/config.yaml` is the example: it uses the ORFS block's Verilog, SDC, pin
 constraints and spares hook, and says for each setting what it mirrors in
-`flow/designs/ctrl33/config.mk` or why it differs. Two differ because LibreLane's defaults did
-not work here: `PL_OPTIMIZE_MIRRORING: false` (LibreLane mirrored 130 logic cells about Y; the
-kit's DRC then found 1389 CntB markers along every row boundary of the logic, the mirrored cells'
-tie contacts merging with the next row's into bars — a library finding, see below) and no
+`flow/designs/ctrl33/config.mk` or why it differs. LibreLane may mirror cells about Y (its
+`optimize_mirroring`; the first run here found 1389 CntB markers where mirrored cells' tie contacts
+left the library's contact grid, fixed in the generator: see the row template above). One setting differs
+because LibreLane's default did not work here: no
 slew/cap margin in repair (LibreLane's 20 % margins left typ at -0.52 ns). The SCL also gives
 LibreLane's own steps what they ask for (`FP_TAPCELL_DIST`, `PDN_RAIL_WIDTH`), but only
 `HvxClassic` has been run and is tested; the plain `Classic` flow with `--scl hvx` has not.
