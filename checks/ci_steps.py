@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STEPS = [  # (step, what it checks, test files)
     ("rules+solver", "deck parsing, z3 = CP-SAT, bad input, docs current",
      ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py", "test_logic_parts.py"]),
-    ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py"]),
+    ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py", "test_detours.py"]),
     ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),
     ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
     ("extraction", "klayout-pex netlists", ["test_extract.py"]),

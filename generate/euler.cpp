@@ -14,6 +14,9 @@ struct Search {
   const std::vector<Finger>& pf;
   size_t cap;
   std::vector<std::vector<bool>> pairable;  // N finger i may share a gate column with P finger j
+  // N finger i and P finger j of different gates in one channel-connected group (a clocked
+  // inverter: N gate on the clock, P gate on its complement) may share a split gate column.
+  std::vector<std::vector<bool>> stack_split;
   // state: used masks, island kind (0 none, 1 both, 2 n-only, 3 p-only), current nodes
   using Key = std::tuple<uint64_t, uint64_t, int, std::string, std::string>;
   std::map<Key, int> memo;
@@ -25,7 +28,11 @@ struct Search {
     bool flip_n, flip_p;
     bool new_island;
     int kind;
+    bool clocked = false;  // a split column of a clocked stack (costs half an island)
   };
+  // Islands cost 2, split columns of clocked stacks 1: a split column joins two stacks that
+  // would otherwise need a diffusion break between them.
+  static int cost(const Move& mv) { return 2 * int(mv.new_island) + int(mv.clocked); }
 
   bool gate_left(uint64_t mask, const std::vector<Finger>& f, const std::string& g) const {
     for (size_t i = 0; i < f.size(); ++i)
@@ -65,12 +72,16 @@ struct Search {
           if (fn.empty()) continue;
           for (size_t j = 0; j < pf.size(); ++j) {
             if ((mp >> j & 1) || shadowed(mp, pf, j) || !pairable[i][j]) continue;
-            // Same gate net; or a split column (two gate contacts) for gates without partners.
-            if (pf[j].gate != nf[i].gate && (gate_left(mp, pf, nf[i].gate) || gate_left(mn, nf, pf[j].gate)))
-              continue;
+            // Same gate net; or a split column (two gate contacts) for gates without partners,
+            // or for the two gates of one clocked stack.
+            bool clocked = false;
+            if (pf[j].gate != nf[i].gate && (gate_left(mp, pf, nf[i].gate) || gate_left(mn, nf, pf[j].gate))) {
+              if (!stack_split[i][j]) continue;
+              clocked = true;
+            }
             ends(pf[j], cp, fresh, fp);
             for (bool a : fn)
-              for (bool b : fp) out.push_back({int(i), int(j), a, b, fresh, 1});
+              for (bool b : fp) out.push_back({int(i), int(j), a, b, fresh, 1, clocked});
           }
         }
       // one-sided columns: only for gates that have no partner left on the other side
@@ -106,7 +117,7 @@ struct Search {
       std::string cn2 = cn, cp2 = cp;
       if (mv.n >= 0) { n2 |= 1ull << mv.n; cn2 = far(nf[mv.n], mv.flip_n); } else if (mv.new_island) cn2.clear();
       if (mv.p >= 0) { p2 |= 1ull << mv.p; cp2 = far(pf[mv.p], mv.flip_p); } else if (mv.new_island) cp2.clear();
-      b = std::min(b, int(mv.new_island) + best(n2, p2, mv.kind, cn2, cp2));
+      b = std::min(b, cost(mv) + best(n2, p2, mv.kind, cn2, cp2));
     }
     memo[k] = b;
     return b;
@@ -135,7 +146,7 @@ struct Search {
       std::string cn2 = cn, cp2 = cp;
       if (mv.n >= 0) { n2 |= 1ull << mv.n; cn2 = far(nf[mv.n], mv.flip_n); } else if (mv.new_island) cn2.clear();
       if (mv.p >= 0) { p2 |= 1ull << mv.p; cp2 = far(pf[mv.p], mv.flip_p); } else if (mv.new_island) cp2.clear();
-      if (int(mv.new_island) + best(n2, p2, mv.kind, cn2, cp2) != need) continue;
+      if (cost(mv) + best(n2, p2, mv.kind, cn2, cp2) != need) continue;
       Ordering saved = cur;
       if (mv.new_island) {
         Island isl;
@@ -186,7 +197,19 @@ std::vector<Ordering> euler_orderings(const std::vector<Finger>& nf, const std::
       for (auto& q : nf) p_has |= q.gate == pf[j].gate && ccc(q) == ccc(pf[j]);
       pairable[i][j] = !n_has && !p_has;
     }
-  Search s{nf, pf, cap, pairable, {}, {}, {}};
+  std::vector<std::vector<bool>> stack_split(nf.size(), std::vector<bool>(pf.size(), false));
+  for (size_t i = 0; i < nf.size(); ++i)
+    for (size_t j = 0; j < pf.size(); ++j) {
+      if (nf[i].gate == pf[j].gate || (rail(nf[i].a) && rail(nf[i].b)) || (rail(pf[j].a) && rail(pf[j].b)) ||
+          ccc(nf[i]) != ccc(pf[j]))
+        continue;
+      // One of the two gates is a clock phase that the group drives on one side only.
+      bool n_alone = true, p_alone = true;
+      for (auto& q : pf) n_alone &= !(q.gate == nf[i].gate && ccc(q) == ccc(nf[i]));
+      for (auto& q : nf) p_alone &= !(q.gate == pf[j].gate && ccc(q) == ccc(pf[j]));
+      stack_split[i][j] = n_alone || p_alone;
+    }
+  Search s{nf, pf, cap, pairable, stack_split, {}, {}, {}};
   Ordering cur;
   s.collect(0, 0, 0, "", "", cur);
   return s.found;

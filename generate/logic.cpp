@@ -31,8 +31,9 @@ long grid_of(double um, const Deck& d, const std::string& where) {
 // Builds and solves the model of one ordering, family by family (logic_parts.hpp); throws if
 // it cannot be routed.
 Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c,
-                     const std::vector<Finger> f[2], const Ordering& ord, int pad_choice) {
-  const Dims D(d, T);
+                     const std::vector<Finger> f[2], const Ordering& ord, int pad_choice, bool detours) {
+  Dims D(d, T);
+  D.detours = detours;
   std::vector<Slot> sl = make_slots(s, c, f, ord);
   join_gate_runs(sl, pad_choice);
   std::vector<Element> el = make_elements(s, sl);
@@ -88,14 +89,17 @@ void device_fingers(const Deck& d, const RowTemplate& T, const CdlCell& c, std::
 DeviceCell build_device_cell(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c) {
   std::vector<Finger> f[2];
   logic::device_fingers(d, T, c, f);
-  auto orders = euler_orderings(f[0], f[1], 48);
+  auto orders = euler_orderings(f[0], f[1], std::getenv("ORTAP_CAP") ? std::atoi(std::getenv("ORTAP_CAP")) : 48);
   if (orders.empty()) throw std::runtime_error(c.file + ": no ordering of the devices of " + c.name);
   std::optional<Built> best;
   std::string last_err;
   int islands = 0;
+  // Gate contacts on their trunks first; detours only for a cell that cannot do
+  // without (so that a cell that routes the simple way keeps its layout).
+  for (int detours = 0; detours < 2 && !best; ++detours)
   for (auto& o : orders)
     for (int pad_choice = 0; pad_choice < 3; ++pad_choice) try {
-      Built b = solve_ordering(d, T, phase, s, c, f, o, pad_choice);
+      Built b = solve_ordering(d, T, phase, s, c, f, o, pad_choice, detours);
       if (!best || b.obj < best->obj) {
         best = std::move(b);
         islands = int(o.size());

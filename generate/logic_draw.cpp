@@ -34,7 +34,7 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
       long ypad[2] = {0, 0};
       const int src = sx.pad_slot;  // the gate of this poly bar that holds the contact
       for (int side = 0; side < 2; ++side)
-        if (sl[src].pad_elem[side] >= 0) ypad[side] = m.val(el[sl[src].pad_elem[side]].y);
+        if (sl[src].pad_elem[side] >= 0 && (side == 0 || sl[src].split)) ypad[side] = m.val(pad_height(sl, el, src, side));
       for (int side = 0; side < 2; ++side) {
         if (sx.fing[side] < 0) continue;
         const Finger& fg = f[side][sx.fing[side]];
@@ -56,7 +56,11 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         const long yc = ypad[side];
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
-        add_m1(net, {xc - pad_half, yc - pad_half, xc + pad_half, yc + pad_half});
+        const long ph = riser_pads(D, el[sx.pad_elem[side]]) ? D.pad_hw : pad_half;
+        add_m1(net, {xc - ph, yc - ph, xc + ph, yc + ph});
+        const long yt = m.val(el[sx.pad_elem[side]].y);  // riser to a trunk off the contact
+        // (as wide as the pad: a narrower riser leaves M1.b notches beside a short riser)
+        if (yt != yc) add_m1(net, {xc - ph, std::min(yc, yt), xc + ph, std::max(yc, yt)});
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
       continue;
@@ -85,9 +89,9 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
       if (sx.rail[side] && o >= 0) {  // rail strap also carrying the rail to gate contacts
         (side ? y1 : y0) = side ? T.height : 0;
         (side ? y0 : y1) = side ? std::min(y0, m.val(el[o].y) - hw[o]) : std::max(y1, m.val(el[o].y) + hw[o]);
-      } else if (o >= 0) {
-        if (side == 0) y1 = std::max(y1, m.val(el[o].y) + trunk_hw);
-        else y0 = std::min(y0, m.val(el[o].y) - trunk_hw);
+      } else if (o >= 0) {  // to its trunk, on either side of the contacts (logic_passes.cpp)
+        y1 = std::max(y1, m.val(el[o].y) + trunk_hw);
+        y0 = std::min(y0, m.val(el[o].y) - trunk_hw);
       }
       const std::string net = sx.node[side];
       add_m1(net, {xv(i) - strap_hw, y0, xv(i) - strap_hw + 2 * strap_hw, y1});

@@ -6,6 +6,7 @@
 // The ties under the rails are cells.cpp's add_ties/draw_ties, shared with the tap cells.
 // Each family adds its variables and constraints in a fixed order, so a model is reproducible.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -53,6 +54,9 @@ struct Element {
   bool pads = false;
   std::vector<int> n_pad_slots, p_pad_slots;  // split-column pad sides, for their order
   Lin y;
+  // Height of each gate contact of this element, keyed by slot * 2 + side (logic_pads.cpp):
+  // the trunk's own height, or (with risers) a height of its own joined by a Metal1 riser.
+  std::map<int, Lin> pad_y;
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
 };
 
@@ -65,6 +69,10 @@ struct Dims {
   long pad_half;   // square gate pad large enough for M1.d
   long trunk_hw, gate_space, half_actb, half_m1b;
   long strip_top[2];  // gap-side edge of each diffusion strip
+  // Second pass for cells that do not route otherwise: gate contacts on risers (logic_pads.cpp),
+  // trunks beyond other nets' contacts and straps reaching their trunk across their contacts
+  // (logic_passes.cpp).
+  bool detours = false;
   Dims(const Deck& d, const RowTemplate& T);
 };
 
@@ -103,6 +111,29 @@ void cont_span(const Dims& D, const Slot& ds, int side, const Lin& ncont, Lin& l
 // Trunk heights and their clearances; returns each element's Metal1 half height.
 std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
                              std::vector<Element>& el, const Columns& C, Model& m);
+
+// ---- logic_pads.cpp
+// Gate contact heights: in the gap (Cnt.e), N below P in a split column; with D.detours a
+// contact may sit off its trunk, joined by a vertical Metal1 riser over the gate that other
+// trunks crossing the column clear. Called by add_trunks once every trunk has its height.
+void add_pads(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
+              std::vector<Element>& el, const std::vector<long>& hw, Model& m);
+// Whether an element's gate contacts sit on risers (then its trunk is a plain trunk and each
+// contact a small pad, D.pad_hw, that needs no M1.d area of its own).
+inline bool riser_pads(const Dims& D, const Element& e) { return D.detours && e.pads && e.lo != e.hi; }
+// The pad height of slot i, side (after add_pads).
+const Lin& pad_height(const std::vector<Slot>& sl, const std::vector<Element>& el, int i, int side);
+
+// ---- logic_passes.cpp
+// Trunk e crossing column i, whose strap on `side` belongs to element o: either on the gap side
+// of o's trunk, or beyond the strap's contacts (over the strip, between the contacts and the
+// rail) -- the track by which a net crosses a gate output (a strap from each strip) in Metal1.
+// Strap of column i on `side` reaches its element's trunk: on the gap side of its contacts, or
+// (D.detours, signal straps) beyond them toward the rail; long enough for M1.d on its own.
+void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, const std::vector<Element>& el,
+                     const Columns& C, Model& m);
+void pass_owned_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e, int o,
+                      const std::vector<long>& hw, const std::vector<Element>& el, const Columns& C, Model& m);
 
 // ---- logic_draw.cpp
 CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,

@@ -2,6 +2,7 @@
 
 #include <z3++.h>
 
+#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -55,7 +56,22 @@ void Model::solve() {
     auto e = to_z3(c, v, o.e);
     if (o.min) opt.minimize(e); else opt.maximize(e);
   }
-  if (opt.check() != z3::sat) throw std::runtime_error("model " + name_ + " has no solution");
+  if (opt.check() != z3::sat) {
+    std::string why;
+    if (std::getenv("ORTAP_DEBUG")) {  // an unsat core: the rules that cannot all hold
+      z3::solver s(c);
+      for (auto& x : v) s.add(x >= c.int_val(int64_t(vars_[&x - &v[0]].lo)) && x <= c.int_val(int64_t(vars_[&x - &v[0]].hi)));
+      for (size_t i = 0; i < cons_.size(); ++i) {
+        auto e = to_z3(c, v, cons_[i].e);
+        s.add(cons_[i].eq ? e == 0 : e >= 0, ("c" + std::to_string(i)).c_str());
+      }
+      if (s.check() == z3::unsat) {
+        auto core = s.unsat_core();
+        for (unsigned i = 0; i < core.size(); ++i) why += "\n    " + cons_[std::stoul(core[i].to_string().substr(1))].why;
+      }
+    }
+    throw std::runtime_error("model " + name_ + " has no solution" + why);
+  }
   auto m = opt.get_model();
   sol_.clear();
   for (auto& e : v) sol_.push_back(m.eval(e, true).get_numeral_int64());
