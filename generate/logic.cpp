@@ -37,6 +37,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   std::vector<Slot> sl = make_slots(s, c, f, ord);
   join_gate_runs(sl, pad_choice);
   std::vector<Element> el = make_elements(s, sl);
+  if (detours) split_segments(sl, el);
 
   Model m(s.name);
   const Lin zero = m.constant(0);

@@ -58,9 +58,14 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         const std::string& net = el[sx.pad_elem[side]].net;
         const long ph = riser_pads(D, el[sx.pad_elem[side]]) ? D.pad_hw : pad_half;
         add_m1(net, {xc - ph, yc - ph, xc + ph, yc + ph});
-        const long yt = m.val(el[sx.pad_elem[side]].y);  // riser to a trunk off the contact
-        // (as wide as the pad: a narrower riser leaves M1.b notches beside a short riser)
-        if (yt != yc) add_m1(net, {xc - ph, std::min(yc, yt), xc + ph, std::max(yc, yt)});
+        // Risers to the trunks off the contact (the holder's and those of other segments of
+        // the net that end here), as wide as the pad: a narrower one leaves M1.b notches.
+        std::vector<int> reach = joined_at(el, sx.pad_elem[side], i);
+        reach.push_back(sx.pad_elem[side]);
+        for (int r : reach) {
+          const long yt = m.val(el[r].y);
+          if (yt != yc) add_m1(net, {xc - ph, std::min(yc, yt), xc + ph, std::max(yc, yt)});
+        }
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
       continue;
@@ -89,9 +94,13 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
       if (sx.rail[side] && o >= 0) {  // rail strap also carrying the rail to gate contacts
         (side ? y1 : y0) = side ? T.height : 0;
         (side ? y0 : y1) = side ? std::min(y0, m.val(el[o].y) - hw[o]) : std::max(y1, m.val(el[o].y) + hw[o]);
-      } else if (o >= 0) {  // to its trunk, on either side of the contacts (logic_passes.cpp)
-        y1 = std::max(y1, m.val(el[o].y) + trunk_hw);
-        y0 = std::min(y0, m.val(el[o].y) - trunk_hw);
+      } else if (o >= 0) {  // to its trunk, on either side of the contacts (logic_passes.cpp),
+        std::vector<int> reach = joined_at(el, o, i);  // and to the segments that end here
+        reach.push_back(o);
+        for (int r : reach) {
+          y1 = std::max(y1, m.val(el[r].y) + trunk_hw);
+          y0 = std::min(y0, m.val(el[r].y) - trunk_hw);
+        }
       }
       const std::string net = sx.node[side];
       add_m1(net, {xv(i) - strap_hw, y0, xv(i) - strap_hw + 2 * strap_hw, y1});

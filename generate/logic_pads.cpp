@@ -47,22 +47,27 @@ void add_pads(const Deck& d, const Dims& D, const RowTemplate& T, const std::vec
   for (auto [i, side] : risers) {
     const int e = sl[i].pad_elem[side];
     const Lin& yp = el[e].pad_y.at(key(i, side));
-    for (size_t f = 0; f < el.size(); ++f) {
-      if (int(f) == e || el[f].lo > i || el[f].hi < i) continue;
-      const std::string why = el[f].net + " M1.b: trunk clears the riser of " + el[e].net;
-      Lin b = m.var("over_" + std::to_string(f) + "_" + std::to_string(i) + "_" + std::to_string(side), 0, 1);
-      const long sp = D.pad_hw + D.m1b + hw[f], st = hw[e] + D.m1b + hw[f];
-      m.ge(el[f].y - yp + M * b, zero + sp, why);
-      m.ge(el[f].y - el[e].y + M * b, zero + st, why);
-      m.ge(yp - el[f].y + M * ((zero + 1) - b), zero + sp, why);
-      m.ge(el[e].y - el[f].y + M * ((zero + 1) - b), zero + st, why);
-    }
-    if (sl[i].split) {
-      const int o = sl[i].pad_elem[1 - side];
-      const Lin& yo = pad_height(sl, el, i, 1 - side);
-      const long sep = hw[e] + D.m1b + (riser_pads(D, el[o]) ? D.pad_hw : D.pad_half);
-      if (side == 0) m.ge(yo - el[e].y, zero + sep, el[e].net + " M1.b: N riser below the P contact");
-      else m.ge(el[e].y - yo, zero + sep, el[e].net + " M1.b: P riser above the N contact");
+    std::vector<int> reach = joined_at(el, e, i);  // segments of the net that end here too
+    reach.insert(reach.begin(), e);
+    for (int r : reach) {
+      const std::string tag = std::to_string(i) + "_" + std::to_string(side) + "_" + std::to_string(r);
+      for (size_t f = 0; f < el.size(); ++f) {
+        if (el[f].net == el[e].net || el[f].lo > i || el[f].hi < i) continue;
+        const std::string why = el[f].net + " M1.b: trunk clears the riser of " + el[e].net;
+        Lin b = m.var("over_" + std::to_string(f) + "_" + tag, 0, 1);
+        const long sp = D.pad_hw + D.m1b + hw[f], st = hw[r] + D.m1b + hw[f];
+        m.ge(el[f].y - yp + M * b, zero + sp, why);
+        m.ge(el[f].y - el[r].y + M * b, zero + st, why);
+        m.ge(yp - el[f].y + M * ((zero + 1) - b), zero + sp, why);
+        m.ge(el[r].y - el[f].y + M * ((zero + 1) - b), zero + st, why);
+      }
+      if (sl[i].split) {
+        const int o = sl[i].pad_elem[1 - side];
+        const Lin& yo = pad_height(sl, el, i, 1 - side);
+        const long sep = hw[r] + D.m1b + (riser_pads(D, el[o]) ? D.pad_hw : D.pad_half);
+        if (side == 0) m.ge(yo - el[r].y, zero + sep, el[r].net + " M1.b: N riser below the P contact");
+        else m.ge(el[r].y - yo, zero + sep, el[r].net + " M1.b: P riser above the N contact");
+      }
     }
   }
 }

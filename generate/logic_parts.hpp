@@ -57,6 +57,9 @@ struct Element {
   // Height of each gate contact of this element, keyed by slot * 2 + side (logic_pads.cpp):
   // the trunk's own height, or (with risers) a height of its own joined by a Metal1 riser.
   std::map<int, Lin> pad_y;
+  // Detour pass (logic_segments.cpp): columns where this segment ends on a strap or gate
+  // contact that another segment of its net holds.
+  std::vector<int> reach_at;
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
 };
 
@@ -112,6 +115,15 @@ void cont_span(const Dims& D, const Slot& ds, int side, const Lin& ncont, Lin& l
 std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
                              std::vector<Element>& el, const Columns& C, Model& m);
 
+// ---- logic_segments.cpp
+// Columns where element e has a strap or a gate contact.
+std::vector<int> touch_columns(const std::vector<Slot>& sl, int e);
+// Detour pass: cuts every signal trunk with three or more contacts into segments between
+// neighbouring contacts (new elements of the same net), each with its own height.
+void split_segments(std::vector<Slot>& sl, std::vector<Element>& el);
+// Segments of element o's net, other than o, that end on column i's contacts held by o.
+std::vector<int> joined_at(const std::vector<Element>& el, int o, int i);
+
 // ---- logic_pads.cpp
 // Gate contact heights: in the gap (Cnt.e), N below P in a split column; with D.detours a
 // contact may sit off its trunk, joined by a vertical Metal1 riser over the gate that other
@@ -130,8 +142,8 @@ const Lin& pad_height(const std::vector<Slot>& sl, const std::vector<Element>& e
 // rail) -- the track by which a net crosses a gate output (a strap from each strip) in Metal1.
 // Strap of column i on `side` reaches its element's trunk: on the gap side of its contacts, or
 // (D.detours, signal straps) beyond them toward the rail; long enough for M1.d on its own.
-void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, const std::vector<Element>& el,
-                     const Columns& C, Model& m);
+void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e,
+                     const std::vector<Element>& el, const Columns& C, Model& m);
 void pass_owned_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e, int o,
                       const std::vector<long>& hw, const std::vector<Element>& el, const Columns& C, Model& m);
 

@@ -12,10 +12,9 @@ namespace {
 const long M = 100000;  // big-M: larger than any height difference in a row
 }
 
-void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, const std::vector<Element>& el,
-                     const Columns& C, Model& m) {
+void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e,
+                     const std::vector<Element>& el, const Columns& C, Model& m) {
   const Lin zero = m.constant(0);
-  const int e = sl[i].owner[side];
   Lin lo, hi;
   cont_span(D, sl[i], side, C.ncont[side][i], lo, hi);
   const long len = (D.pad_area + 2 * D.strap_hw - 1) / (2 * D.strap_hw);  // M1.d on its own
@@ -28,7 +27,7 @@ void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side
     return;
   }
   // rail = 1: the trunk lies beyond the contacts (toward the strip's rail).
-  Lin rail = m.var("railward_" + std::to_string(i) + (side ? "p" : "n"), 0, 1);
+  Lin rail = m.var("railward_" + std::to_string(i) + (side ? "p" : "n") + "_" + std::to_string(e), 0, 1);
   Lin gap = (zero + 1) - rail;
   const Lin& y = el[e].y;
   if (side == 0) {
@@ -64,6 +63,11 @@ void pass_owned_strap(const Dims& D, const std::vector<Slot>& sl, int i, int sid
   m.ge(y - hi + M * b, zero + edge, why + " (above its contacts)");
   m.ge(el[o].y - y + M * nb, zero + sep, why);
   m.ge(lo - y + M * nb, zero + edge, why + " (below its contacts)");
+  for (int s : joined_at(el, o, i)) {  // the strap reaches these segments of its net too
+    const long ss = hw[e] + hw[s] + D.m1b;
+    m.ge(y - el[s].y + M * b, zero + ss, why);
+    m.ge(el[s].y - y + M * nb, zero + ss, why);
+  }
 }
 
 }  // namespace ortap::logic

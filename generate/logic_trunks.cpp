@@ -23,7 +23,13 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
   // Signal straps reach their trunk.
   for (int i = 0; i < S; ++i)
     for (int side = 0; side < 2; ++side)
-      if (!sl[i].gate && sl[i].owner[side] >= 0) reach_own_strap(D, sl, i, side, el, C, m);
+      if (!sl[i].gate && sl[i].owner[side] >= 0) reach_own_strap(D, sl, i, side, sl[i].owner[side], el, C, m);
+  // Segments that end on a strap of their net that another segment holds reach it as well.
+  for (size_t e = 0; e < el.size(); ++e)
+    for (int i : el[e].reach_at)
+      for (int side = 0; side < 2; ++side)
+        if (!sl[i].gate && sl[i].owner[side] >= 0 && el[sl[i].owner[side]].net == el[e].net)
+          reach_own_strap(D, sl, i, side, int(e), el, C, m);
   // A trunk crossing a column must clear the straps there that are not its own.
   for (size_t e = 0; e < el.size(); ++e) {
     const Lin& y = el[e].y;
@@ -32,7 +38,7 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
       for (int side = 0; side < 2; ++side) {
         if (!sl[i].contact[side]) continue;
         const int o = sl[i].owner[side];
-        if (o == int(e)) continue;
+        if (o == int(e) || (D.detours && o >= 0 && el[o].net == el[e].net)) continue;
         const std::string why = el[e].net + " M1.b: trunk clears a strap";
         if (o >= 0) {  // the other strap runs to its own trunk, or the trunk passes beyond its contacts
           pass_owned_strap(D, sl, i, side, int(e), o, hw, el, C, m);
@@ -49,6 +55,7 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
   for (size_t e = 0; e < el.size(); ++e)
     for (size_t o = e + 1; o < el.size(); ++o) {
       if (el[e].hi < el[o].lo || el[o].hi < el[e].lo) continue;
+      if (D.detours && el[e].net == el[o].net) continue;  // segments of one net (logic_segments.cpp)
       Lin b = m.var("above_" + std::to_string(e) + "_" + std::to_string(o), 0, 1);
       const long sep = hw[e] + hw[o] + m1b, M = 2 * T.height;
       m.ge(el[o].y - el[e].y + M * b, zero + sep, "M1.b: trunks " + el[e].net + "/" + el[o].net);
