@@ -30,8 +30,8 @@ struct Search {
     int kind;
     bool clocked = false;  // a split column of a clocked stack (costs half an island)
   };
-  // Islands cost 2, split columns of clocked stacks 1: a split column joins two stacks that
-  // would otherwise need a diffusion break between them.
+  // Islands cost 2, split columns within a clocked stack 1 (wherever they fall in the order):
+  // a split column joins two stacks that would otherwise need a diffusion break between them.
   static int cost(const Move& mv) { return 2 * int(mv.new_island) + int(mv.clocked); }
 
   bool gate_left(uint64_t mask, const std::vector<Finger>& f, const std::string& g) const {
@@ -74,11 +74,10 @@ struct Search {
             if ((mp >> j & 1) || shadowed(mp, pf, j) || !pairable[i][j]) continue;
             // Same gate net; or a split column (two gate contacts) for gates without partners,
             // or for the two gates of one clocked stack.
-            bool clocked = false;
-            if (pf[j].gate != nf[i].gate && (gate_left(mp, pf, nf[i].gate) || gate_left(mn, nf, pf[j].gate))) {
-              if (!stack_split[i][j]) continue;
-              clocked = true;
-            }
+            const bool clocked = stack_split[i][j];
+            if (pf[j].gate != nf[i].gate && !clocked &&
+                (gate_left(mp, pf, nf[i].gate) || gate_left(mn, nf, pf[j].gate)))
+              continue;
             ends(pf[j], cp, fresh, fp);
             for (bool a : fn)
               for (bool b : fp) out.push_back({int(i), int(j), a, b, fresh, 1, clocked});

@@ -95,7 +95,18 @@ void write_lef(const std::string& path, const std::vector<CellLayout>& cells, co
     for (const auto& [mn, r] : c.metal1)
       if (!c.pins.count(mn))
         obs << "      RECT " << um(r.x0, g) << " " << um(r.y0, g) << " " << um(r.x1, g) << " " << um(r.y1, g) << " ;\n";
-    if (!obs.str().empty()) o << "  OBS\n    LAYER Metal1 ;\n" << obs.str() << "  END\n";
+    // Metal2 inside a cell (bridges of the detour pass, generate/logic_metal2.cpp) is an obstruction too.
+    std::ostringstream obs2;
+    auto m2 = c.shapes.find("Metal2.drawing");
+    if (m2 != c.shapes.end())
+      for (const auto& r : m2->second)
+        obs2 << "      RECT " << um(r.x0, g) << " " << um(r.y0, g) << " " << um(r.x1, g) << " " << um(r.y1, g) << " ;\n";
+    if (!obs.str().empty() || !obs2.str().empty()) {
+      o << "  OBS\n";
+      if (!obs.str().empty()) o << "    LAYER Metal1 ;\n" << obs.str();
+      if (!obs2.str().empty()) o << "    LAYER Metal2 ;\n" << obs2.str();
+      o << "  END\n";
+    }
     o << "END " << c.name << "\n\n";
   }
   o << "END LIBRARY\n";

@@ -47,6 +47,11 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   TieVars ties = add_ties(d, T, m, C.W, zero + phase, "", 1, false);
 
   m.minimize(C.k, "width in sites");
+  if (detours) {  // Metal2 only where the cell cannot do without (logic_metal2.cpp)
+    Lin bridges = zero;
+    for (auto& e : el) bridges = bridges + e.bridge;
+    m.minimize(bridges, "fewest Metal2 bridges");
+  }
   Lin total_c = zero, ysum = zero, xsum = zero;
   for (size_t i = 0; i < sl.size(); ++i) {
     for (int side = 0; side < 2; ++side)

@@ -56,13 +56,14 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         const long yc = ypad[side];
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
-        const long ph = riser_pads(D, el[sx.pad_elem[side]]) ? D.pad_hw : pad_half;
+        const long ph = riser_pads(D, el[sx.pad_elem[side]]) ? pad_hw_at(D, el, sx.pad_elem[side], i) : pad_half;
         add_m1(net, {xc - ph, yc - ph, xc + ph, yc + ph});
         // Risers to the trunks off the contact (the holder's and those of other segments of
         // the net that end here), as wide as the pad: a narrower one leaves M1.b notches.
         std::vector<int> reach = joined_at(el, sx.pad_elem[side], i);
         reach.push_back(sx.pad_elem[side]);
         for (int r : reach) {
+          if (m.val(el[r].bridge)) continue;  // on Metal2: a Via1 on the pad instead
           const long yt = m.val(el[r].y);
           if (yt != yc) add_m1(net, {xc - ph, std::min(yc, yt), xc + ph, std::max(yc, yt)});
         }
@@ -109,6 +110,26 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
   }
   for (size_t e = 0; e < el.size(); ++e) {
     if (el[e].lo == el[e].hi) continue;
+    if (m.val(el[e].bridge)) {  // Metal2 bridge: Via1 on both pads, stubs and a horizontal
+      const long v1a = d.len("V1.a"), m2w = d.len("Mn.a"), m2c1 = d.len("M2.c1");
+      const long y = m.val(el[e].y), hv = v1a / 2, hw2 = m2w / 2;
+      for (int i : {el[e].lo, el[e].hi}) {
+        const long xc = xv(i);
+        if (pad_side(sl, el, int(e), i) < 0) {  // on a strap: Via1 on a Metal1 landing
+          const long lw = v1a / 2 + d.len("V1.c"), lh = v1a / 2 + d.len("V1.c1");
+          L.add("Via1.drawing", {xc - hv, y - hv, xc - hv + v1a, y - hv + v1a});
+          add_m1(el[e].net, {xc - lw, y - lh, xc + lw, y + lh});
+          continue;
+        }
+        const long yp = m.val(pad_height(sl, el, i, pad_side(sl, el, int(e), i)));
+        L.add("Via1.drawing", {xc - hv, yp - hv, xc - hv + v1a, yp - hv + v1a});
+        L.add("Metal2.drawing", {xc - hw2, std::min(yp - hv - m2c1, y - hw2), xc + hw2, std::max(yp + hv + m2c1, y + hw2)});
+      }
+      // M2.c1 past a via that sits on a strap (the horizontal is its endcap there)
+      const long endc = hv + m2c1;
+      L.add("Metal2.drawing", {xv(el[e].lo) - std::max(hw2, endc), y - hw2, xv(el[e].hi) + std::max(hw2, endc), y + hw2});
+      continue;
+    }
     const long y = m.val(el[e].y);
     auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw; };
     add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - trunk_hw, xv(el[e].hi) + end_hw(el[e].hi), y + trunk_hw});

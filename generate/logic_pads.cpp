@@ -55,18 +55,21 @@ void add_pads(const Deck& d, const Dims& D, const RowTemplate& T, const std::vec
         if (el[f].net == el[e].net || el[f].lo > i || el[f].hi < i) continue;
         const std::string why = el[f].net + " M1.b: trunk clears the riser of " + el[e].net;
         Lin b = m.var("over_" + std::to_string(f) + "_" + tag, 0, 1);
-        const long sp = D.pad_hw + D.m1b + hw[f], st = hw[r] + D.m1b + hw[f];
-        m.ge(el[f].y - yp + M * b, zero + sp, why);
-        m.ge(el[f].y - el[r].y + M * b, zero + st, why);
-        m.ge(yp - el[f].y + M * ((zero + 1) - b), zero + sp, why);
-        m.ge(el[r].y - el[f].y + M * ((zero + 1) - b), zero + st, why);
+        const long sp = pad_hw_at(D, el, e, i) + D.m1b + hw[f], st = hw[r] + D.m1b + hw[f];
+        // (a trunk f on Metal2 clears nothing here; nor does a riser to a segment on Metal2)
+        const Lin offp = BRIDGE_M * el[f].bridge, offt = BRIDGE_M * (el[f].bridge + el[r].bridge);
+        m.ge(el[f].y - yp + M * b + offp, zero + sp, why);
+        m.ge(el[f].y - el[r].y + M * b + offt, zero + st, why);
+        m.ge(yp - el[f].y + M * ((zero + 1) - b) + offp, zero + sp, why);
+        m.ge(el[r].y - el[f].y + M * ((zero + 1) - b) + offt, zero + st, why);
       }
       if (sl[i].split) {
         const int o = sl[i].pad_elem[1 - side];
         const Lin& yo = pad_height(sl, el, i, 1 - side);
-        const long sep = hw[r] + D.m1b + (riser_pads(D, el[o]) ? D.pad_hw : D.pad_half);
-        if (side == 0) m.ge(yo - el[r].y, zero + sep, el[r].net + " M1.b: N riser below the P contact");
-        else m.ge(el[r].y - yo, zero + sep, el[r].net + " M1.b: P riser above the N contact");
+        const long sep = hw[r] + D.m1b + (riser_pads(D, el[o]) ? pad_hw_at(D, el, o, i) : D.pad_half);
+        const Lin off = BRIDGE_M * el[r].bridge;
+        if (side == 0) m.ge(yo - el[r].y + off, zero + sep, el[r].net + " M1.b: N riser below the P contact");
+        else m.ge(el[r].y - yo + off, zero + sep, el[r].net + " M1.b: P riser above the N contact");
       }
     }
   }

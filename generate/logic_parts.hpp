@@ -60,6 +60,11 @@ struct Element {
   // Detour pass (logic_segments.cpp): columns where this segment ends on a strap or gate
   // contact that another segment of its net holds.
   std::vector<int> reach_at;
+  // Detour pass (logic_metal2.cpp): a segment between two gate contacts may run on Metal2
+  // instead (bridge = 1), its height then that of its Metal2; constant 0 for any other.
+  bool bridgeable = false;
+  Lin bridge;
+  long landing = 0;  // extra half height of the Via1 landing where a bridge ends on a strap
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
 };
 
@@ -123,6 +128,24 @@ std::vector<int> touch_columns(const std::vector<Slot>& sl, int e);
 void split_segments(std::vector<Slot>& sl, std::vector<Element>& el);
 // Segments of element o's net, other than o, that end on column i's contacts held by o.
 std::vector<int> joined_at(const std::vector<Element>& el, int o, int i);
+
+// ---- logic_metal2.cpp
+// big-M that switches off a Metal1 constraint of a segment that runs on Metal2.
+const long BRIDGE_M = 100000;
+// Which segments may run on Metal2 (both ends on gate contacts of their net) and their 0/1
+// variables; called once the trunk heights exist, before any constraint that uses them.
+void mark_bridges(const Deck& d, const Dims& D, const std::vector<Slot>& sl, std::vector<Element>& el, Model& m);
+// Whether segment e ends at column i on a strap of its net.
+bool strap_end(const std::vector<Slot>& sl, const std::vector<Element>& el, int e, int i);
+// Metal2 bridges: a horizontal at the segment's height and a stub down or up to each gate
+// contact (Via1 on its pad); bridges of different nets keep Metal2 space where they meet.
+void add_bridges(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
+                 const std::vector<Element>& el, const Columns& C, Model& m);
+// The gate-contact side of element e's net at gate slot i (-1: none).
+int pad_side(const std::vector<Slot>& sl, const std::vector<Element>& el, int e, int i);
+// Half size of the Metal1 pad of e's gate contact at slot i: large enough for a Via1 when a
+// bridgeable segment ends there, else the riser pad.
+long pad_hw_at(const Dims& D, const std::vector<Element>& el, int e, int i);
 
 // ---- logic_pads.cpp
 // Gate contact heights: in the gap (Cnt.e), N below P in a split column; with D.detours a

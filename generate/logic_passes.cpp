@@ -59,14 +59,17 @@ void pass_owned_strap(const Dims& D, const std::vector<Slot>& sl, int i, int sid
   Lin nb = (zero + 1) - b;
   Lin lo, hi;
   cont_span(D, sl[i], side, C.ncont[side][i], lo, hi);
-  m.ge(y - el[o].y + M * b, zero + sep, why);
-  m.ge(y - hi + M * b, zero + edge, why + " (above its contacts)");
-  m.ge(el[o].y - y + M * nb, zero + sep, why);
-  m.ge(lo - y + M * nb, zero + edge, why + " (below its contacts)");
+  const Lin off = BRIDGE_M * el[e].bridge;  // a Metal2 bridge passes over the strap
+  const Lin land = el[o].landing * el[o].bridge;  // a Via1 landing on the strap (logic_metal2.cpp)
+  m.ge(y - el[o].y + M * b + off - land, zero + sep, why);
+  m.ge(y - hi + M * b + off, zero + edge, why + " (above its contacts)");
+  m.ge(el[o].y - y + M * nb + off - land, zero + sep, why);
+  m.ge(lo - y + M * nb + off, zero + edge, why + " (below its contacts)");
   for (int s : joined_at(el, o, i)) {  // the strap reaches these segments of its net too
     const long ss = hw[e] + hw[s] + D.m1b;
-    m.ge(y - el[s].y + M * b, zero + ss, why);
-    m.ge(el[s].y - y + M * nb, zero + ss, why);
+    const Lin ls = el[s].landing * el[s].bridge;
+    m.ge(y - el[s].y + M * b + off - ls, zero + ss, why);
+    m.ge(el[s].y - y + M * nb + off - ls, zero + ss, why);
   }
 }
 

@@ -19,7 +19,9 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
     m.ge(el[e].y, zero + (ylo + hw[e]), el[e].net + ": trunk above the VSS rail");
     m.le(el[e].y, zero + (yhi - hw[e]), el[e].net + ": trunk below the VDD rail");
   }
+  mark_bridges(d, D, sl, el, m);
   add_pads(d, D, T, sl, el, hw, m);
+  add_bridges(d, D, T, sl, el, C, m);
   // Signal straps reach their trunk.
   for (int i = 0; i < S; ++i)
     for (int side = 0; side < 2; ++side)
@@ -45,8 +47,9 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
         } else {  // rail strap or a pin-only strap: it ends at its contacts
           Lin lo, hi;
           cont_span(D, sl[i], side, C.ncont[side][i], lo, hi);
-          if (side == 0) m.ge(y - hi, zero + (m1c1 + m1b + hw[e]), why);
-          else m.ge(lo - y, zero + (m1c1 + m1b + hw[e]), why);
+          const Lin off = BRIDGE_M * el[e].bridge;  // a Metal2 bridge passes over it
+          if (side == 0) m.ge(y - hi + off, zero + (m1c1 + m1b + hw[e]), why);
+          else m.ge(lo - y + off, zero + (m1c1 + m1b + hw[e]), why);
         }
       }
     }
@@ -58,8 +61,9 @@ std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T,
       if (D.detours && el[e].net == el[o].net) continue;  // segments of one net (logic_segments.cpp)
       Lin b = m.var("above_" + std::to_string(e) + "_" + std::to_string(o), 0, 1);
       const long sep = hw[e] + hw[o] + m1b, M = 2 * T.height;
-      m.ge(el[o].y - el[e].y + M * b, zero + sep, "M1.b: trunks " + el[e].net + "/" + el[o].net);
-      m.ge(el[e].y - el[o].y - M * b, zero + (sep - M), "M1.b: trunks " + el[e].net + "/" + el[o].net);
+      const Lin off = BRIDGE_M * (el[e].bridge + el[o].bridge);  // Metal2 bridges stack in logic_metal2.cpp
+      m.ge(el[o].y - el[e].y + M * b + off, zero + sep, "M1.b: trunks " + el[e].net + "/" + el[o].net);
+      m.ge(el[e].y - el[o].y - M * b + off, zero + (sep - M), "M1.b: trunks " + el[e].net + "/" + el[o].net);
     }
   return hw;
 }

@@ -1,77 +1,109 @@
-"""The generator's detour pass (generate/logic_pads.cpp, logic_passes.cpp) and clocked split
-columns (generate/euler.cpp), on a cell that cannot route without them: tests/cases/
-hvx_case_einvp (a clocked inverter with its own enable inverter). It is built in a library of
-its own (with a tap and a fill), placed between taps, and must be clean in the kit's DRC and
-LVS; the library's own cells never take the detour pass (test_library_cells_keep_the_first_pass)."""
+"""The generator's detour pass on cells that cannot route the first way (trunks on one height
+each, gate contacts on their trunks): clocked split columns (generate/euler.cpp), gate contacts
+on risers (logic_pads.cpp), trunks beyond other nets' contacts (logic_passes.cpp), trunks cut
+into segments (logic_segments.cpp) and Metal2 bridges (logic_metal2.cpp).
+
+Cases (tests/cases): hvx_case_einvp, a clocked inverter with its own enable inverter (routes in
+Metal1); hvx_case_dlhq, the C2MOS latch planned for hvx_dlhq_1 (needs Metal2 bridges). Each is
+built in a library of its own (with a tap and a fill), placed between taps and in the abutment
+array, and must be clean in the kit's DRC and LVS, with CP-SAT agreeing with z3. The library's
+own cells never take the detour pass (test_library_cells_keep_the_first_pass)."""
 import json
+import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 from helpers import ROOT, drc, layouts, lvs, ortap
 
-CASE = "hvx_case_einvp"
+CASES = ["hvx_case_einvp", "hvx_case_dlhq"]
+DETOUR_VARS = ("yp_", "railward_", "below_", "over_", "m2_", "m2above_")
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    d = tmp_path_factory.mktemp("detours")
+@pytest.fixture(scope="module", params=CASES)
+def built(request, tmp_path_factory):
+    case = request.param
+    d = tmp_path_factory.mktemp(case)
     cells = d / "cells"
     cells.mkdir()
     for f in ["row.spec", "hvx_tapnp.cell", "hvx_tapnp.cdl", "hvx_fill_1.cell", "hvx_fill_1.cdl"]:
         if (ROOT / "cells" / f).exists():
             shutil.copy(ROOT / "cells" / f, cells / f)
     for ext in ("cell", "cdl"):
-        shutil.copy(ROOT / "tests/cases" / f"{CASE}.{ext}", cells / f"{CASE}.{ext}")
+        shutil.copy(ROOT / "tests/cases" / f"{case}.{ext}", cells / f"{case}.{ext}")
     ortap("build", "--cells", cells, "--out", d / "out")
-    return d
+    return case, d
 
 
-def model_vars(path):
-    return {v["name"] for v in json.loads(path.read_text())["vars"]}
+def model(built):
+    case, d = built
+    return json.loads((d / "out/models" / f"{case}.json").read_text())
+
+
+def names(built):
+    return {v["name"] for v in model(built)["vars"]}
 
 
 def test_case_routes_only_with_detours(built):
-    """The first pass (contacts on their trunks) found no ordering: the model that was kept
-    has gate contacts on risers and the pass choices of the detour pass."""
-    names = model_vars(built / "out/models" / f"{CASE}.json")
-    assert any(n.startswith("yp_") for n in names), "no riser variables: the first pass routed it"
-    assert any(n.startswith("railward_") for n in names)
+    """The first pass found no ordering: the model kept is a detour-pass model (gate contacts
+    on risers, pass choices)."""
+    n = names(built)
+    assert any(v.startswith("yp_") for v in n), "no riser variables: the first pass routed it"
+    assert any(v.startswith("railward_") for v in n)
 
 
-def test_case_has_a_clocked_split_column(built):
-    """The enable's N gate (TE) and P gate (teb) share one gate column: their two gate contacts
-    sit one above the other (a split column), not in two columns of their own."""
-    names = model_vars(built / "out/models" / f"{CASE}.json")
-    te = {n.rsplit("_", 2)[1] for n in names if n.startswith("yp_TE_")}
-    teb = {n.rsplit("_", 2)[1] for n in names if n.startswith("yp_teb_")}
-    assert te & teb, f"TE contacts in slots {te}, teb in {teb}: no shared column"
+def test_case_has_clocked_split_columns(built):
+    """The N and P gates of a clocked stack share one gate column: two gate contacts of
+    different nets in one slot (riser variables yp_<net>_<slot>_<side>)."""
+    per_slot = {}
+    for v in names(built):
+        m = re.match(r"yp_(.+)_(\d+)_([01])$", v)
+        if m:
+            per_slot.setdefault(m.group(2), set()).add(m.group(1))
+    assert any(len(nets) == 2 for nets in per_slot.values()), per_slot
 
 
-def test_case_drc_clean_between_taps(built, tmp_path):
-    layouts(built / "out", tmp_path)
-    rules = drc(tmp_path / f"{CASE}.gds")
-    assert rules == {}, f"{CASE}: DRC violations {rules}"
-    rules = drc(tmp_path / "hvx_array.gds")
-    assert rules == {}, f"array with {CASE}: DRC violations {rules}"
+def test_case_drc_clean_between_taps_and_in_the_array(built, tmp_path):
+    case, d = built
+    layouts(d / "out", tmp_path)
+    for gds in (f"{case}.gds", "hvx_array.gds"):
+        rules = drc(tmp_path / gds)
+        assert rules == {}, f"{case} {gds}: DRC violations {rules}"
 
 
 def test_case_lvs(built, tmp_path):
-    st = lvs(built / "out/gds" / f"{CASE}.gds", built / "cells" / f"{CASE}.cdl", CASE, tmp_path)
-    assert st == "PASS", f"{CASE}: LVS {st}, log in {tmp_path}/run.log"
-
-
-def test_library_cells_keep_the_first_pass():
-    """Detours only for cells that need them: no library cell's model has a riser variable."""
-    for m in sorted((ROOT / "build/models").glob("hvx_*.json")):
-        names = model_vars(m)
-        assert not any(n.startswith(("yp_", "railward_", "below_", "over_")) for n in names), m.name
+    case, d = built
+    st = lvs(d / "out/gds" / f"{case}.gds", d / "cells" / f"{case}.cdl", case, tmp_path)
+    assert st == "PASS", f"{case}: LVS {st}, log in {tmp_path}/run.log"
 
 
 def test_case_model_cpsat_agrees(built):
     """CP-SAT re-solves the detour model (big-M disjunctions included) to z3's optimum."""
-    import subprocess
-    import sys
-    r = subprocess.run([sys.executable, str(ROOT / "tools/cpsat_check.py"), str(built / "out/models" / f"{CASE}.json")],
+    case, d = built
+    r = subprocess.run([sys.executable, str(ROOT / "tools/cpsat_check.py"), str(d / "out/models" / f"{case}.json")],
                        capture_output=True, text=True)
     assert r.returncode == 0 and "1 passed, 0 failed" in r.stdout, r.stdout + r.stderr
+
+
+def test_metal2_only_where_needed_and_in_the_lef(built):
+    """Metal2 bridges are an objective right after the width; the latch needs some, the
+    clocked inverter none; the LEF declares the cell's Metal2 as an obstruction."""
+    case, d = built
+    obj = {o["what"]: o["z3"] for o in model(built)["objectives"]}
+    bridges = obj["fewest Metal2 bridges"]
+    lef = (d / "out/lef/hvx.lef").read_text()
+    macro = lef[lef.index(f"MACRO {case}"):lef.index(f"END {case}")]
+    if case == "hvx_case_einvp":
+        assert bridges == 0 and "LAYER Metal2" not in macro
+    else:
+        assert bridges > 0 and "LAYER Metal2" in macro[macro.index("OBS"):]
+
+
+def test_library_cells_keep_the_first_pass():
+    """Detours only for cells that need them: no library cell's model has a detour variable
+    (a cell that routes the first way keeps its layout)."""
+    for m in sorted((ROOT / "build/models").glob("hvx_*.json")):
+        n = {v["name"] for v in json.loads(m.read_text())["vars"]}
+        assert not any(v.startswith(DETOUR_VARS) for v in n), m.name
