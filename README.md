@@ -72,6 +72,27 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    straps, split gate columns (decaps), neighbouring fingers of one gate joined by a poly bar
    in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
    exported for CP-SAT.
+4. A cell that no ordering routes that way gets a second pass, the *detour pass* (every
+   library cell so far routes in the first pass, and keeps its layout). Why: in Metal1 each
+   gate output (its N strap, trunk and P strap) walls the cell off from rail to rail, and in a
+   clocked stack the N gate and the P gate of one column carry two clock phases whose contacts
+   must lie N below P; a latch or a flip-flop needs nets to cross such walls and clock phases
+   to cross each other. The pass adds, as constraint families of their own:
+   - clocked split columns (`euler.cpp`): the N and P gates of one channel-connected stack on
+     different nets share a column (cost: half a diffusion break);
+   - risers (`logic_pads.cpp`): a gate contact off its trunk, joined by a Metal1 riser that
+     other trunks crossing the column clear;
+   - passes (`logic_passes.cpp`): a trunk runs beyond another net's contacts, over the strip,
+     and a strap reaches its trunk on either side of its contacts;
+   - segments (`logic_segments.cpp`): a trunk cut at each of its contacts, every segment at a
+     height of its own;
+   - Metal2 bridges (`logic_metal2.cpp`): a segment between two gate contacts, or a Via1
+     landing on a strap, may run on Metal2 (a horizontal with stubs), the fewest first (an
+     objective right after the width). Metal2 in a cell blocks the vertical Metal2 tracks a
+     block routes over it, so the LEF declares it as OBS and the model takes Metal2 only where
+     the cell cannot do without: the C2MOS latch of `tests/cases/hvx_case_dlhq.cdl` needs 3
+     bridges (18 sites); the clocked inverter `hvx_case_einvp` none.
+   `ORTAP_DEBUG=1` prints, for each failed ordering, the rules of an unsat core.
 
 ## Views
 
