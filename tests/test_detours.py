@@ -107,3 +107,70 @@ def test_library_cells_keep_the_first_pass():
     for m in sorted((ROOT / "build/models").glob("hvx_*.json")):
         n = {v["name"] for v in json.loads(m.read_text())["vars"]}
         assert not any(v.startswith(DETOUR_VARS) for v in n), m.name
+
+
+# Input steps (held STEP ns each) and the outputs expected at the end of each step: the
+# circuit's function, after extraction, at typ and slow. A tristate's output is held by its
+# load capacitance while disabled (marked by the previous value).
+STEP = 20.0
+SEQUENCES = {
+    "hvx_case_einvp": (["TE", "A"], ["Z"], [
+        ({"TE": 1, "A": 0}, {"Z": 1}), ({"TE": 1, "A": 1}, {"Z": 0}), ({"TE": 0, "A": 0}, {"Z": 0}),
+        ({"TE": 1, "A": 0}, {"Z": 1}), ({"TE": 0, "A": 1}, {"Z": 1})]),
+    "hvx_case_dlhq": (["GATE", "D"], ["Q"], [
+        ({"GATE": 1, "D": 1}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}), ({"GATE": 1, "D": 1}, {"Q": 1}),
+        ({"GATE": 0, "D": 1}, {"Q": 1}), ({"GATE": 0, "D": 0}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}),
+        ({"GATE": 0, "D": 0}, {"Q": 0}), ({"GATE": 0, "D": 1}, {"Q": 0}), ({"GATE": 1, "D": 1}, {"Q": 1})]),
+}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_case_sequence_after_extraction(built, corner, tmp_path):
+    """klayout-pex netlist of the generated layout, simulated through the sequence: every
+    output beyond 90 % of the swing toward its expected value at the end of every step."""
+    sys.path.insert(0, str(ROOT))
+    from characterize import bench
+    from characterize.cells import read_subckt
+    from characterize.corners import CORNERS
+    from characterize.runner import Job, run_one
+    case, d = built
+    pex = d / "pex"
+    r = subprocess.run([sys.executable, str(ROOT / "characterize/extract.py"), "--gds-dir", str(d / "out/gds"),
+                        "--cdl-dir", str(d / "cells"), "--out", str(pex), "--row", str(d / "out/row.json"), case],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    net = (pex / f"{case}.spice").read_text()
+    assert "kpex" in net.splitlines()[0]
+    c = CORNERS[corner]
+    ins, outs, steps = SEQUENCES[case]
+    lines = bench.header(f"{case} sequence", c, net)
+    nodes = {p.upper(): f"n_{p.lower()}" for p in read_subckt(net, case)}
+    nodes["VDD"], nodes["VSS"] = "vdd", "vss"
+    lines.append(bench.dut(case, read_subckt(net, case), nodes))
+    for p in ins:
+        pts, v_prev = [], None
+        for k, (st, _) in enumerate(steps):
+            v = st[p] * c.vdd
+            t = k * STEP
+            if v_prev is not None and v != v_prev:
+                pts += [f"{t:g}n {v_prev:g}", f"{t + 0.2:g}n {v:g}"]
+            elif v_prev is None:
+                pts.append(f"0 {v:g}")
+            v_prev = v
+        lines.append(f"V{p.lower()} {nodes[p]} 0 PWL({' '.join(pts)})")
+    for o in outs:
+        lines.append(f"Cl_{o.lower()} {nodes[o]} 0 10f")
+    names = []
+    for k in range(len(steps)):
+        for o in outs:
+            nm = f"m_{o.lower()}_{k}"
+            names.append(nm)
+            lines.append(f".meas tran {nm} find v({nodes[o]}) at={(k + 1) * STEP - 1:g}n")
+    lines += [f".tran 0.02n {len(steps) * STEP:g}n", ".end"]
+    job = run_one(Job(f"{case} [{corner}] sequence", c, net, "\n".join(lines) + "\n", names, "seq"),
+                  tmp_path, cache=False)
+    for k, (st, exp) in enumerate(steps):
+        for o, want in exp.items():
+            v = job.result[f"m_{o.lower()}_{k}"]
+            ok = v > 0.9 * c.vdd if want else v < 0.1 * c.vdd  # (a floating output may overshoot)
+            assert ok, f"{case} {corner} step {k} {st}: {o} = {v:.3f} V, want {want}"
