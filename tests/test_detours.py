@@ -4,8 +4,9 @@ on risers (logic_pads.cpp), trunks beyond other nets' contacts (logic_passes.cpp
 into segments (logic_segments.cpp) and Metal2 bridges (logic_metal2.cpp).
 
 Cases (tests/cases): hvx_case_einvp, a clocked inverter with its own enable inverter (routes in
-Metal1); hvx_case_dlhq, the C2MOS latch planned for hvx_dlhq_1 (needs Metal2 bridges). Each is
-built in a library of its own (with a tap and a fill), placed between taps and in the abutment
+Metal1); hvx_case_dlhq, the C2MOS latch planned for hvx_dlhq_1, and hvx_case_icg, the clock
+gate planned for hvx_icgtp_1 (both need Metal2 bridges). Each is built once (build/detours,
+shared by the test workers) in a library of its own (with a tap and a fill), placed between taps and in the abutment
 array, and must be clean in the kit's DRC and LVS, with CP-SAT agreeing with z3. The library's
 own cells never take the detour pass (test_library_cells_keep_the_first_pass)."""
 import json
@@ -18,22 +19,37 @@ import pytest
 
 from helpers import ROOT, drc, layouts, lvs, ortap
 
-CASES = ["hvx_case_einvp", "hvx_case_dlhq"]
+CASES = ["hvx_case_einvp", "hvx_case_dlhq", "hvx_case_icg"]
 DETOUR_VARS = ("yp_", "railward_", "below_", "over_", "m2_", "m2above_")
 
 
 @pytest.fixture(scope="module", params=CASES)
-def built(request, tmp_path_factory):
+def built(request):
+    """Build one case under build/detours/<case>, once: a lock keeps parallel workers from
+    building it twice, and a stamp (the case source and the ortap binary) says it is current."""
+    import fcntl
+    import hashlib
     case = request.param
-    d = tmp_path_factory.mktemp(case)
-    cells = d / "cells"
-    cells.mkdir()
-    for f in ["row.spec", "hvx_tapnp.cell", "hvx_tapnp.cdl", "hvx_fill_1.cell", "hvx_fill_1.cdl"]:
-        if (ROOT / "cells" / f).exists():
-            shutil.copy(ROOT / "cells" / f, cells / f)
-    for ext in ("cell", "cdl"):
-        shutil.copy(ROOT / "tests/cases" / f"{case}.{ext}", cells / f"{case}.{ext}")
-    ortap("build", "--cells", cells, "--out", d / "out")
+    d = ROOT / "build/detours" / case
+    d.mkdir(parents=True, exist_ok=True)
+    h = hashlib.sha256()
+    for f in [ROOT / "build/bin/ortap", ROOT / "tests/cases" / f"{case}.cdl", ROOT / "tests/cases" / f"{case}.cell",
+              ROOT / "cells/row.spec"]:
+        h.update(f.read_bytes())
+    with open(d.parent / f".lock_{case}", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stamp = d / "stamp"
+        if not stamp.exists() or stamp.read_text() != h.hexdigest():
+            shutil.rmtree(d)
+            cells = d / "cells"
+            cells.mkdir(parents=True)
+            for f in ["row.spec", "hvx_tapnp.cell", "hvx_tapnp.cdl", "hvx_fill_1.cell", "hvx_fill_1.cdl"]:
+                if (ROOT / "cells" / f).exists():
+                    shutil.copy(ROOT / "cells" / f, cells / f)
+            for ext in ("cell", "cdl"):
+                shutil.copy(ROOT / "tests/cases" / f"{case}.{ext}", cells / f"{case}.{ext}")
+            ortap("build", "--cells", cells, "--out", d / "out")
+            stamp.write_text(h.hexdigest())
     return case, d
 
 
@@ -117,6 +133,10 @@ SEQUENCES = {
     "hvx_case_einvp": (["TE", "A"], ["Z"], [
         ({"TE": 1, "A": 0}, {"Z": 1}), ({"TE": 1, "A": 1}, {"Z": 0}), ({"TE": 0, "A": 0}, {"Z": 0}),
         ({"TE": 1, "A": 0}, {"Z": 1}), ({"TE": 0, "A": 1}, {"Z": 1})]),
+    "hvx_case_icg": (["CLK", "GATE"], ["GCLK"], [
+        ({"CLK": 0, "GATE": 1}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 1}), ({"CLK": 1, "GATE": 0}, {"GCLK": 1}),
+        ({"CLK": 0, "GATE": 0}, {"GCLK": 0}), ({"CLK": 1, "GATE": 0}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 0}),
+        ({"CLK": 0, "GATE": 1}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 1})]),
     "hvx_case_dlhq": (["GATE", "D"], ["Q"], [
         ({"GATE": 1, "D": 1}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}), ({"GATE": 1, "D": 1}, {"Q": 1}),
         ({"GATE": 0, "D": 1}, {"Q": 1}), ({"GATE": 0, "D": 0}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}),
@@ -134,7 +154,7 @@ def test_case_sequence_after_extraction(built, corner, tmp_path):
     from characterize.corners import CORNERS
     from characterize.runner import Job, run_one
     case, d = built
-    pex = d / "pex"
+    pex = tmp_path / "pex"
     r = subprocess.run([sys.executable, str(ROOT / "characterize/extract.py"), "--gds-dir", str(d / "out/gds"),
                         "--cdl-dir", str(d / "cells"), "--out", str(pex), "--row", str(d / "out/row.json"), case],
                        capture_output=True, text=True)
