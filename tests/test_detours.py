@@ -5,7 +5,8 @@ into segments (logic_segments.cpp) and Metal2 bridges (logic_metal2.cpp).
 
 Cases (tests/cases): hvx_case_einvp, a clocked inverter with its own enable inverter (routes in
 Metal1); hvx_case_dlhq, the C2MOS latch planned for hvx_dlhq_1, and hvx_case_icg, the clock
-gate planned for hvx_icgtp_1 (both need Metal2 bridges). Each is built once (build/detours,
+gate planned for hvx_icgtp_1, and hvx_case_dfrbp, the flip-flop planned for hvx_dfrbp_1 (all
+three need Metal2 bridges). Each is built once (build/detours,
 shared by the test workers) in a library of its own (with a tap and a fill), placed between taps and in the abutment
 array, and must be clean in the kit's DRC and LVS, with CP-SAT agreeing with z3. The library's
 own cells never take the detour pass (test_library_cells_keep_the_first_pass)."""
@@ -19,7 +20,7 @@ import pytest
 
 from helpers import ROOT, drc, layouts, lvs, ortap
 
-CASES = ["hvx_case_einvp", "hvx_case_dlhq", "hvx_case_icg"]
+CASES = ["hvx_case_einvp", "hvx_case_dlhq", "hvx_case_icg", "hvx_case_dfrbp"]
 DETOUR_VARS = ("yp_", "railward_", "below_", "over_", "m2_", "m2above_")
 
 
@@ -137,6 +138,14 @@ SEQUENCES = {
         ({"CLK": 0, "GATE": 1}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 1}), ({"CLK": 1, "GATE": 0}, {"GCLK": 1}),
         ({"CLK": 0, "GATE": 0}, {"GCLK": 0}), ({"CLK": 1, "GATE": 0}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 0}),
         ({"CLK": 0, "GATE": 1}, {"GCLK": 0}), ({"CLK": 1, "GATE": 1}, {"GCLK": 1})]),
+    "hvx_case_dfrbp": (["RESET_B", "CLK", "D"], ["Q", "Q_N"], [
+        ({"RESET_B": 0, "CLK": 0, "D": 1}, {"Q": 0, "Q_N": 1}), ({"RESET_B": 0, "CLK": 1, "D": 1}, {"Q": 0, "Q_N": 1}),
+        ({"RESET_B": 1, "CLK": 0, "D": 1}, {"Q": 0, "Q_N": 1}), ({"RESET_B": 1, "CLK": 1, "D": 1}, {"Q": 1, "Q_N": 0}),
+        ({"RESET_B": 1, "CLK": 0, "D": 0}, {"Q": 1, "Q_N": 0}), ({"RESET_B": 1, "CLK": 1, "D": 0}, {"Q": 0, "Q_N": 1}),
+        ({"RESET_B": 1, "CLK": 1, "D": 1}, {"Q": 0, "Q_N": 1}), ({"RESET_B": 1, "CLK": 0, "D": 1}, {"Q": 0, "Q_N": 1}),
+        ({"RESET_B": 1, "CLK": 1, "D": 1}, {"Q": 1, "Q_N": 0}), ({"RESET_B": 0, "CLK": 1, "D": 1}, {"Q": 0, "Q_N": 1}),
+        ({"RESET_B": 1, "CLK": 1, "D": 1}, {"Q": 0, "Q_N": 1}), ({"RESET_B": 1, "CLK": 0, "D": 1}, {"Q": 0, "Q_N": 1}),
+        ({"RESET_B": 1, "CLK": 1, "D": 1}, {"Q": 1, "Q_N": 0})]),
     "hvx_case_dlhq": (["GATE", "D"], ["Q"], [
         ({"GATE": 1, "D": 1}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}), ({"GATE": 1, "D": 1}, {"Q": 1}),
         ({"GATE": 0, "D": 1}, {"Q": 1}), ({"GATE": 0, "D": 0}, {"Q": 1}), ({"GATE": 1, "D": 0}, {"Q": 0}),
@@ -189,8 +198,51 @@ def test_case_sequence_after_extraction(built, corner, tmp_path):
     lines += [f".tran 0.02n {len(steps) * STEP:g}n", ".end"]
     job = run_one(Job(f"{case} [{corner}] sequence", c, net, "\n".join(lines) + "\n", names, "seq"),
                   tmp_path, cache=False)
+    model = verilog_sequence(case, tmp_path)
     for k, (st, exp) in enumerate(steps):
         for o, want in exp.items():
+            assert model[k][o] == want, f"{case} model step {k} {st}: {o} = {model[k][o]}, want {want}"
             v = job.result[f"m_{o.lower()}_{k}"]
             ok = v > 0.9 * c.vdd if want else v < 0.1 * c.vdd  # (a floating output may overshoot)
-            assert ok, f"{case} {corner} step {k} {st}: {o} = {v:.3f} V, want {want}"
+            assert ok, f"{case} {corner} step {k} {st}: {o} = {v:.3f} V, want {want} (as the model)"
+
+
+def verilog_sequence(case, work):
+    """The case's Verilog model (tests/cases/hvx_cases.v) in Icarus through the same steps:
+    [{output: 0/1}] at the end of each step; a floating output (z) keeps its last value, as its
+    load capacitance does in ngspice."""
+    ins, outs, steps = SEQUENCES[case]
+    tb = ["`timescale 1ns/1ps", "module tb;"] + [f"reg {p};" for p in ins] + [f"wire {o};" for o in outs]
+    tb.append(f"{case} dut({', '.join(f'.{p}({p})' for p in ins + outs)});")
+    tb.append("initial begin")
+    for k, (st, _) in enumerate(steps):
+        tb.append(" ".join(f"{p} = 1'b{v};" for p, v in st.items()))
+        tb.append(f"#{STEP - 1:g}; $display(\"S{' %b' * len(outs)}\", {', '.join(outs)}); #1;")
+    tb += ["end", "endmodule"]
+    (work / "tb.v").write_text("\n".join(tb) + "\n")
+    subprocess.run(["iverilog", "-g2012", "-o", str(work / "tb.vvp"), str(ROOT / "tests/cases/hvx_cases.v"),
+                    str(work / "tb.v")], check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], check=True, capture_output=True, text=True).stdout
+    rows = [l.split()[1:] for l in out.splitlines() if l.startswith("S ")]
+    assert len(rows) == len(steps), out
+    res, last = [], {}
+    for row in rows:
+        r = {}
+        for o, v in zip(outs, row):
+            assert v in "01z", f"{case}: model output {o} = {v}"
+            r[o] = last[o] if v == "z" else int(v)
+        res.append(r)
+        last = r
+    return res
+
+
+def test_models_carry_the_timing_checks():
+    """Every sequential model has, in its specify block, the timing checks its Liberty will
+    carry (Icarus compiles them but does not run them, Yosys reads no $width: counted here)."""
+    want = {"hvx_case_dlhq": {"setup", "hold", "width"}, "hvx_case_icg": {"setup", "hold"},
+            "hvx_case_dfrbp": {"setup", "hold", "recovery", "removal", "width"}}
+    text = (ROOT / "tests/cases/hvx_cases.v").read_text()
+    found = {m.group(1): set(re.findall(r"\$(\w+)\s*\(", m.group(2)))
+             for m in re.finditer(r"module (\w+).*?specify(.*?)endspecify", text, re.S)}
+    for mod, types in want.items():
+        assert types <= found.get(mod, set()), f"{mod}: timing checks {found.get(mod)}, want {types}"
