@@ -24,13 +24,11 @@ CASES = ["hvx_case_einvp", "hvx_case_dlhq", "hvx_case_icg", "hvx_case_dfrbp"]
 DETOUR_VARS = ("yp_", "railward_", "below_", "over_", "m2_", "m2above_")
 
 
-@pytest.fixture(scope="module", params=CASES)
-def built(request):
+def build_case(case):
     """Build one case under build/detours/<case>, once: a lock keeps parallel workers from
     building it twice, and a stamp (the case source and the ortap binary) says it is current."""
     import fcntl
     import hashlib
-    case = request.param
     d = ROOT / "build/detours" / case
     d.mkdir(parents=True, exist_ok=True)
     h = hashlib.sha256()
@@ -52,6 +50,21 @@ def built(request):
             ortap("build", "--cells", cells, "--out", d / "out")
             stamp.write_text(h.hexdigest())
     return case, d
+
+
+@pytest.fixture(scope="module", params=CASES)
+def built(request):
+    return build_case(request.param)
+
+
+def extract(case, d, out):
+    r = subprocess.run([sys.executable, str(ROOT / "characterize/extract.py"), "--gds-dir", str(d / "out/gds"),
+                        "--cdl-dir", str(d / "cells"), "--out", str(out), "--row", str(d / "out/row.json"), case],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    net = out / f"{case}.spice"
+    assert "kpex" in net.read_text().splitlines()[0]
+    return net
 
 
 def model(built):
@@ -163,13 +176,7 @@ def test_case_sequence_after_extraction(built, corner, tmp_path):
     from characterize.corners import CORNERS
     from characterize.runner import Job, run_one
     case, d = built
-    pex = tmp_path / "pex"
-    r = subprocess.run([sys.executable, str(ROOT / "characterize/extract.py"), "--gds-dir", str(d / "out/gds"),
-                        "--cdl-dir", str(d / "cells"), "--out", str(pex), "--row", str(d / "out/row.json"), case],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    net = (pex / f"{case}.spice").read_text()
-    assert "kpex" in net.splitlines()[0]
+    net = extract(case, d, tmp_path / "pex").read_text()
     c = CORNERS[corner]
     ins, outs, steps = SEQUENCES[case]
     lines = bench.header(f"{case} sequence", c, net)
@@ -246,3 +253,51 @@ def test_models_carry_the_timing_checks():
              for m in re.finditer(r"module (\w+).*?specify(.*?)endspecify", text, re.S)}
     for mod, types in want.items():
         assert types <= found.get(mod, set()), f"{mod}: timing checks {found.get(mod)}, want {types}"
+
+
+def test_flip_flop_sequential_arcs_at_every_corner(tmp_path):
+    """characterize/seq.py on the flip-flop case's extracted netlist at the four corners:
+    clock-to-Q, setup, hold, recovery, removal, minimum pulse widths and clock-cycle energy,
+    each bisected between bounds that were simulated to pass and fail. Checks: every figure is
+    there and physical, clock-to-Q orders fast < typ < slow, and recovery and removal, bisected
+    separately, find the same reset-release boundary (they sum to zero within 20 ps)."""
+    case, d = build_case("hvx_case_dfrbp")
+    net = extract(case, d, tmp_path / "pex")
+    out = tmp_path / "seq.json"
+    r = subprocess.run([sys.executable, str(ROOT / "characterize/seq.py"), str(net), case, "--out", str(out),
+                        "--work", str(tmp_path / "work")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    res = json.loads(out.read_text())
+    res_ns = res["meta"]["resolution_ns"]
+    for cn in ("typ", "slow", "fast", "hot"):
+        c = res[cn]
+        assert 0.05 < c["tcq_rise_ns"] < 5 and 0.05 < c["tcq_fall_ns"] < 5, c
+        assert 0 < c["clock_cycle_energy_pJ"] < 10, c
+        for k in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery_rise", "removal_rise"):
+            assert -2 < c[f"{k}_ns"] < 3, (cn, k, c)
+        for k in ("width_clk_high", "width_clk_low", "width_reset_low"):
+            assert 0.02 < c[f"{k}_ns"] < 4, (cn, k, c)
+        # (between them lies only the window in which Q has not resolved by the end: < 20 ps)
+        assert abs(c["recovery_rise_ns"] + c["removal_rise_ns"]) <= max(2 * res_ns, 0.02), (cn, c)
+    for k in ("tcq_rise_ns", "tcq_fall_ns"):
+        assert res["fast"][k] < res["typ"][k] < res["slow"][k], k
+    # The Liberty ff group these figures make: Yosys maps registers onto it (a register with
+    # an asynchronous active-low reset, and a plain one, whose reset it ties off).
+    sys.path.insert(0, str(ROOT))
+    from characterize import seq
+    width = json.loads((d / "out/row.json").read_text())["cells"][case]["width_um"]
+    lib = tmp_path / "seq_typ.lib"
+    lib.write_text('library (hvx_seq_typ) {\n  delay_model : table_lookup;\n  time_unit : "1ns";\n'
+                   '  voltage_unit : "1V";\n  current_unit : "1mA";\n  capacitive_load_unit (1, pf);\n'
+                   '  leakage_power_unit : "1pW";\n  nom_voltage : 3.3;\n  nom_temperature : 25;\n'
+                   '  nom_process : 1;\n' + seq.liberty_cell(res, "typ", case, width * 4.2) + "}\n")
+    rtl = tmp_path / "regs.v"
+    rtl.write_text("module regs(input clk, rst_n, d, e, output reg q, output reg p);\n"
+                   "  always @(posedge clk or negedge rst_n) if (!rst_n) q <= 1'b0; else q <= d;\n"
+                   "  always @(posedge clk) p <= e;\nendmodule\n")
+    r = subprocess.run(["yosys", "-p", f"read_verilog {rtl}; synth -top regs; dfflibmap -liberty {lib}; "
+                        "hilomap -hicell VDDCELL Y; stat"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    stat = r.stdout[r.stdout.rindex("Printing statistics"):]
+    assert re.search(rf"\b2\s+{case}\b", stat), stat
+    assert "$_DFF" not in stat, stat
