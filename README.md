@@ -168,6 +168,16 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
   forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
+- the detour pass on the generator cases of `tests/cases` (`tests/test_detours.py`): a clocked
+  inverter, the C2MOS latch, clock gate and flip-flop planned for `hvx_dlhq_1`, `hvx_icgtp_1` and
+  `hvx_dfrbp_1` (not yet library cells: their Liberty needs the sequential characterisation
+  wired into `char.py`) each route only in that pass, are clean in the kit's DRC between taps
+  and in the abutment array, pass LVS, CP-SAT agrees with z3, and ngspice on their klayout-pex
+  netlists follows their Verilog models (`tests/cases/hvx_cases.v`, with the specify timing
+  checks the Liberty will carry) through reset, capture and hold at typ and slow; on the
+  flip-flop, `characterize/seq.py` bisects clock-to-Q, setup, hold, recovery, removal and the
+  minimum pulse widths, and measures one clock cycle's energy, at the four corners, and Yosys
+  maps registers onto the Liberty `ff` group those figures make; no library cell takes the pass;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
