@@ -92,7 +92,8 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
      block routes over it, so the LEF declares it as OBS and the model takes Metal2 only where
      the cell cannot do without: the C2MOS latch of `tests/cases/hvx_case_dlhq.cdl` needs 3
      bridges (18 sites); the clocked inverter `hvx_case_einvp` none.
-   `ORTAP_DEBUG=1` prints, for each failed ordering, the rules of an unsat core.
+   `ORTAP_DEBUG=1` prints, for each failed ordering, the rules of an unsat core; `ORTAP_CAP=N`
+   raises the number of orderings tried (48).
 
 ## Views
 
