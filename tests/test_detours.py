@@ -18,7 +18,7 @@ import sys
 
 import pytest
 
-from helpers import ROOT, drc, layouts, lvs, ortap
+from helpers import KLPY, ROOT, drc, layouts, lvs, ortap
 
 CASES = ["hvx_case_einvp", "hvx_case_dlhq", "hvx_case_icg", "hvx_case_dfrbp"]
 DETOUR_VARS = ("yp_", "railward_", "below_", "over_", "m2_", "m2above_")
@@ -84,15 +84,30 @@ def test_case_routes_only_with_detours(built):
     assert any(v.startswith("railward_") for v in n)
 
 
-def test_case_has_clocked_split_columns(built):
-    """The N and P gates of a clocked stack share one gate column: two gate contacts of
-    different nets in one slot (riser variables yp_<net>_<slot>_<side>)."""
-    per_slot = {}
-    for v in names(built):
-        m = re.match(r"yp_(.+)_(\d+)_([01])$", v)
-        if m:
-            per_slot.setdefault(m.group(2), set()).add(m.group(1))
-    assert any(len(nets) == 2 for nets in per_slot.values()), per_slot
+def test_case_has_clocked_split_columns(built, tmp_path):
+    """The N and P gates of a clocked stack share one gate column: somewhere two gate contacts
+    (Cont in the gap between the strips) sit one above the other. The flip-flop needs none: its
+    input and feedback stacks of one latch share a node, and the ordering pairs the N clock gate
+    of one with the same-net P clock gate of the other in ordinary columns."""
+    case, d = built
+    script = tmp_path / "splits.py"
+    script.write_text(
+        "import sys, klayout.db as db\n"
+        "ly = db.Layout(); ly.read(sys.argv[1]); c = ly.cell(sys.argv[2])\n"
+        "cont = ly.find_layer(6, 0); lo, hi = float(sys.argv[3]), float(sys.argv[4])\n"
+        "xs = {}\n"
+        "for s in c.shapes(cont).each():\n"
+        "    b = s.bbox().to_dtype(ly.dbu)\n"
+        "    if lo < b.center().y < hi: xs.setdefault(round(b.center().x, 3), []).append(round(b.center().y, 3))\n"
+        "print(max(len(v) for v in xs.values()))\n")
+    # the gap between the strips: n1 (N strip top) and p0 (P strip bottom) of the row template
+    tmpl = (d / "out/row_template.md").read_text()
+    gap = [re.search(rf"^\| {k} \| ([0-9.]+) \|", tmpl, re.M).group(1) for k in ("n1", "p0")]
+    r = subprocess.run([KLPY, str(script), str(d / "out/gds" / f"{case}.gds"), case, str(gap[0]), str(gap[1])],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    split = int(r.stdout.split()[-1]) >= 2
+    assert split == (case != "hvx_case_dfrbp"), f"{case}: split gate column {split}"
 
 
 def test_case_drc_clean_between_taps_and_in_the_array(built, tmp_path):
