@@ -257,6 +257,8 @@ and the LEFs.
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
+| detour-pass cases: width / Metal2 bridges / build time (machine shared with four other jobs) | `build/bin/ortap build --cells <dir with the case, a tap, a fill>` | einvp 6 sites / 0; latch 18 / 3, 40-80 s; clock gate 23 / 3, 263 s; flip-flop 32 / 6, 1110 s; the flip-flop with drive-2 outputs (not a case) 35 / 6, 769 s, DRC and LVS clean |
+| flip-flop case, extracted, 0.15 ns slews, 10 fF: clk-to-Q rise/fall, setup rise/fall, hold rise/fall, recovery/removal, min width clk high/low/reset low (ns); clock-cycle energy (pJ) | `python characterize/seq.py <pex netlist> hvx_case_dfrbp --out r.json` | typ 0.545/0.495, 0.055/0.104, -0.029/0.056, -0.353/0.355, 0.253/0.277/0.370; 0.321 — slow 0.808/0.733, 0.094/0.172, -0.059/0.080, -0.494/0.496, 0.370/0.382/0.533; 0.255 (4 corners, 11 bisection rounds: 433 s) |
 
 `make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
 
