@@ -165,6 +165,13 @@ Library build(const Options& o) {
   tasks.push_back([&] { L.tap_pitch_sites = solve_tap_pitch(pitch_deck, L.T, tap, pitch_model); });
   const auto t_pool = Clock::now();
   parallel_for(tasks.size(), o.jobs, [&](size_t t) { tasks[t](); });
+  // A cell that no candidate routed gets the detour pass (generate/logic.cpp), in a second round.
+  std::vector<std::function<void()>> detour_tasks;
+  for (size_t i : by_size)
+    if (search[i]->add_detour_pass())
+      for (size_t k = search[i]->size() / 2; k < search[i]->size(); ++k)
+        detour_tasks.push_back([&, i, k] { search[i]->solve(k); });
+  parallel_for(detour_tasks.size(), o.jobs, [&](size_t t) { detour_tasks[t](); });
   L.report.pool_seconds = since(t_pool);
   L.report.phases.push_back({"models (thread pool)", L.report.pool_seconds});
 

@@ -18,7 +18,7 @@ STEPS = [  # (step, what it checks, test files)
     ("rules+solver", "deck parsing, z3 = CP-SAT, bad input, docs current",
      ["test_rules_report.py", "test_cpsat.py", "test_bad_input.py", "test_gds.py", "test_logic_parts.py",
       "test_generator_speed.py"]),
-    ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py"]),
+    ("drc", "kit DRC on every cell and the array; lowered rules caught", ["test_drc_clean.py", "test_rule_lowering.py", "test_detours.py"]),
     ("verdicts", "LVS/DRC verdicts refuse crashes (planted); the not-met list's form and release gate",
      ["test_signoff_verdicts.py", "test_not_met.py"]),
     ("lvs", "kit LVS per cell, ties reach rails, planted faults", ["test_lvs.py", "test_ties.py", "test_planted_faults.py"]),

@@ -32,11 +32,13 @@ long grid_of(double um, const Deck& d, const std::string& where) {
 // Builds and solves the model of one ordering, family by family (logic_parts.hpp); throws if
 // it cannot be routed.
 Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c,
-                     const std::vector<Finger> f[2], const Ordering& ord, int pad_choice) {
-  const Dims D(d, T);
+                     const std::vector<Finger> f[2], const Ordering& ord, int pad_choice, bool detours) {
+  Dims D(d, T);
+  D.detours = detours;
   std::vector<Slot> sl = make_slots(s, c, f, ord);
   join_gate_runs(sl, pad_choice);
   std::vector<Element> el = make_elements(s, sl);
+  if (detours) split_segments(sl, el);
 
   Model m(s.name);
   const Lin zero = m.constant(0);
@@ -46,6 +48,11 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   TieVars ties = add_ties(d, T, m, C.W, zero + phase, "", 1, false);
 
   m.minimize(C.k, "width in sites");
+  if (detours) {  // Metal2 only where the cell cannot do without (logic_metal2.cpp)
+    Lin bridges = zero;
+    for (auto& e : el) bridges = bridges + e.bridge;
+    m.minimize(bridges, "fewest Metal2 bridges");
+  }
   Lin total_c = zero, ysum = zero, xsum = zero;
   for (size_t i = 0; i < sl.size(); ++i) {
     for (int side = 0; side < 2; ++side)
@@ -108,6 +115,8 @@ using Clock = std::chrono::steady_clock;
 struct DeviceSearch::Candidate {
   size_t order = 0;
   int pad = 0;
+  bool detours = false;  // the second pass (Metal2 bridges, risers, segments): only for a cell
+                         // that no candidate of the first pass routes, so the others keep their layout
   long min_sites = 0;  // the columns' lower bound on the width, in sites
   bool solved = false;
   std::optional<Built> built;
@@ -119,7 +128,7 @@ struct DeviceSearch::Candidate {
 DeviceSearch::DeviceSearch(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c)
     : d_(d), T_(T), phase_(phase), s_(s), c_(c), t_made_(Clock::now()) {
   logic::device_fingers(d_, T_, c_, f_);
-  orders_ = euler_orderings(f_[0], f_[1], 48);
+  orders_ = euler_orderings(f_[0], f_[1], std::getenv("ORTAP_CAP") ? std::atoi(std::getenv("ORTAP_CAP")) : 48);
   if (orders_.empty()) throw std::runtime_error(c_.file + ": no ordering of the devices of " + c_.name);
   // Candidates in the order (ordering, pad choice). A pad choice that leaves the same runs as an
   // earlier one of its ordering gives the same model, so it can never be strictly better.
@@ -157,6 +166,23 @@ DeviceSearch::DeviceSearch(const Deck& d, const RowTemplate& T, long phase, cons
 
 DeviceSearch::~DeviceSearch() = default;
 
+bool DeviceSearch::add_detour_pass() {
+  for (const Candidate& k : cands_)
+    if (k.built || k.detours) return false;
+  const size_t n = cands_.size();
+  for (size_t i = 0; i < n; ++i) {
+    Candidate c2;
+    c2.order = cands_[i].order;
+    c2.pad = cands_[i].pad;
+    c2.min_sites = cands_[i].min_sites;
+    c2.detours = true;
+    cands_.push_back(std::move(c2));
+  }
+  const size_t first = by_bound_.size();
+  for (size_t i = 0; i < first; ++i) by_bound_.push_back(by_bound_[i] + n);
+  return true;
+}
+
 size_t DeviceSearch::size() const { return cands_.size(); }
 
 void DeviceSearch::solve(size_t i) {
@@ -169,7 +195,7 @@ void DeviceSearch::solve(size_t i) {
   Deck d = d_;  // fetching a rule records its use: one copy per model, merged in finish()
   const size_t before = d.used().size();
   try {
-    k.built = solve_ordering(d, T_, phase_, s_, c_, f_, orders_[k.order], k.pad);
+    k.built = solve_ordering(d, T_, phase_, s_, c_, f_, orders_[k.order], k.pad, k.detours);
     const long sites = k.built->obj[0];
     for (long b = best_sites_.load(); sites < b && !best_sites_.compare_exchange_weak(b, sites);) {
     }
@@ -222,6 +248,8 @@ DeviceCell DeviceSearch::finish() {
 DeviceCell build_device_cell(const Deck& d, const RowTemplate& T, long phase, const CellSpec& s, const CdlCell& c) {
   DeviceSearch x(d, T, phase, s, c);
   for (size_t i = 0; i < x.size(); ++i) x.solve(i);
+  if (x.add_detour_pass())
+    for (size_t i = x.size() / 2; i < x.size(); ++i) x.solve(i);
   return x.finish();
 }
 

@@ -48,6 +48,9 @@ class DeviceSearch {
   ~DeviceSearch();
   size_t size() const;
   void solve(size_t i);
+  // When no candidate routed: adds the detour pass's candidates (indices size()/2 .. size()-1
+  // afterwards) and returns true; otherwise false.
+  bool add_detour_pass();
   DeviceCell finish();
   // The cell's copy of the deck, with the rules its search used (after finish()).
   const Deck& deck() const { return d_; }

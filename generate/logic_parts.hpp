@@ -6,6 +6,7 @@
 // The ties under the rails are cells.cpp's add_ties/draw_ties, shared with the tap cells.
 // Each family adds its variables and constraints in a fixed order, so a model is reproducible.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -53,6 +54,17 @@ struct Element {
   bool pads = false;
   std::vector<int> n_pad_slots, p_pad_slots;  // split-column pad sides, for their order
   Lin y;
+  // Height of each gate contact of this element, keyed by slot * 2 + side (logic_pads.cpp):
+  // the trunk's own height, or (with risers) a height of its own joined by a Metal1 riser.
+  std::map<int, Lin> pad_y;
+  // Detour pass (logic_segments.cpp): columns where this segment ends on a strap or gate
+  // contact that another segment of its net holds.
+  std::vector<int> reach_at;
+  // Detour pass (logic_metal2.cpp): a segment between two gate contacts may run on Metal2
+  // instead (bridge = 1), its height then that of its Metal2; constant 0 for any other.
+  bool bridgeable = false;
+  Lin bridge;
+  long landing = 0;  // extra half height of the Via1 landing where a bridge ends on a strap
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
 };
 
@@ -65,6 +77,10 @@ struct Dims {
   long pad_half;   // square gate pad large enough for M1.d
   long trunk_hw, gate_space, half_actb, half_m1b;
   long strip_top[2];  // gap-side edge of each diffusion strip
+  // Second pass for cells that do not route otherwise: gate contacts on risers (logic_pads.cpp),
+  // trunks beyond other nets' contacts and straps reaching their trunk across their contacts
+  // (logic_passes.cpp).
+  bool detours = false;
   Dims(const Deck& d, const RowTemplate& T);
 };
 
@@ -115,6 +131,56 @@ void cont_span(const Dims& D, const Slot& ds, int side, const Lin& ncont, Lin& l
 // Trunk heights and their clearances; returns each element's Metal1 half height.
 std::vector<long> add_trunks(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
                              std::vector<Element>& el, const Columns& C, Model& m);
+
+// ---- logic_segments.cpp
+// Columns where element e has a strap or a gate contact.
+std::vector<int> touch_columns(const std::vector<Slot>& sl, int e);
+// Detour pass: cuts every signal trunk with three or more contacts into segments between
+// neighbouring contacts (new elements of the same net), each with its own height.
+void split_segments(std::vector<Slot>& sl, std::vector<Element>& el);
+// Segments of element o's net, other than o, that end on column i's contacts held by o.
+std::vector<int> joined_at(const std::vector<Element>& el, int o, int i);
+
+// ---- logic_metal2.cpp
+// big-M that switches off a Metal1 constraint of a segment that runs on Metal2.
+const long BRIDGE_M = 100000;
+// Which segments may run on Metal2 (both ends on gate contacts of their net) and their 0/1
+// variables; called once the trunk heights exist, before any constraint that uses them.
+void mark_bridges(const Deck& d, const Dims& D, const std::vector<Slot>& sl, std::vector<Element>& el, Model& m);
+// Whether segment e ends at column i on a strap of its net.
+bool strap_end(const std::vector<Slot>& sl, const std::vector<Element>& el, int e, int i);
+// Metal2 bridges: a horizontal at the segment's height and a stub down or up to each gate
+// contact (Via1 on its pad); bridges of different nets keep Metal2 space where they meet.
+void add_bridges(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
+                 const std::vector<Element>& el, const Columns& C, Model& m);
+// The gate-contact side of element e's net at gate slot i (-1: none).
+int pad_side(const std::vector<Slot>& sl, const std::vector<Element>& el, int e, int i);
+// Half size of the Metal1 pad of e's gate contact at slot i: large enough for a Via1 when a
+// bridgeable segment ends there, else the riser pad.
+long pad_hw_at(const Dims& D, const std::vector<Element>& el, int e, int i);
+
+// ---- logic_pads.cpp
+// Gate contact heights: in the gap (Cnt.e), N below P in a split column; with D.detours a
+// contact may sit off its trunk, joined by a vertical Metal1 riser over the gate that other
+// trunks crossing the column clear. Called by add_trunks once every trunk has its height.
+void add_pads(const Deck& d, const Dims& D, const RowTemplate& T, const std::vector<Slot>& sl,
+              std::vector<Element>& el, const std::vector<long>& hw, Model& m);
+// Whether an element's gate contacts sit on risers (then its trunk is a plain trunk and each
+// contact a small pad, D.pad_hw, that needs no M1.d area of its own).
+inline bool riser_pads(const Dims& D, const Element& e) { return D.detours && e.pads && e.lo != e.hi; }
+// The pad height of slot i, side (after add_pads).
+const Lin& pad_height(const std::vector<Slot>& sl, const std::vector<Element>& el, int i, int side);
+
+// ---- logic_passes.cpp
+// Trunk e crossing column i, whose strap on `side` belongs to element o: either on the gap side
+// of o's trunk, or beyond the strap's contacts (over the strip, between the contacts and the
+// rail) -- the track by which a net crosses a gate output (a strap from each strip) in Metal1.
+// Strap of column i on `side` reaches its element's trunk: on the gap side of its contacts, or
+// (D.detours, signal straps) beyond them toward the rail; long enough for M1.d on its own.
+void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e,
+                     const std::vector<Element>& el, const Columns& C, Model& m);
+void pass_owned_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side, int e, int o,
+                      const std::vector<long>& hw, const std::vector<Element>& el, const Columns& C, Model& m);
 
 // ---- logic_draw.cpp
 CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, long phase, const CellSpec& s,

@@ -90,6 +90,29 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    objective vector, ties to the earliest candidate, so any number of threads writes the same
    bytes. `OUT/generate_report.json` gives the deck parse, each phase and, per cell, the
    orderings, models solved and pruned, their summed solve time and the cell's wall span.
+5. A cell that no ordering routes that way gets a second pass, the *detour pass* (every
+   library cell so far routes in the first pass, and keeps its layout; the pass runs as a second
+   round of the pool). Why: in Metal1 each
+   gate output (its N strap, trunk and P strap) walls the cell off from rail to rail, and in a
+   clocked stack the N gate and the P gate of one column carry two clock phases whose contacts
+   must lie N below P; a latch or a flip-flop needs nets to cross such walls and clock phases
+   to cross each other. The pass adds, as constraint families of their own:
+   - clocked split columns (`euler.cpp`): the N and P gates of one channel-connected stack on
+     different nets share a column (cost: half a diffusion break);
+   - risers (`logic_pads.cpp`): a gate contact off its trunk, joined by a Metal1 riser that
+     other trunks crossing the column clear;
+   - passes (`logic_passes.cpp`): a trunk runs beyond another net's contacts, over the strip,
+     and a strap reaches its trunk on either side of its contacts;
+   - segments (`logic_segments.cpp`): a trunk cut at each of its contacts, every segment at a
+     height of its own;
+   - Metal2 bridges (`logic_metal2.cpp`): a segment between two gate contacts, or a Via1
+     landing on a strap, may run on Metal2 (a horizontal with stubs), the fewest first (an
+     objective right after the width). Metal2 in a cell blocks the vertical Metal2 tracks a
+     block routes over it, so the LEF declares it as OBS and the model takes Metal2 only where
+     the cell cannot do without: the C2MOS latch of `tests/cases/hvx_case_dlhq.cdl` needs 3
+     bridges (18 sites); the clocked inverter `hvx_case_einvp` none.
+   `ORTAP_DEBUG=1` prints, for each failed ordering, the rules of an unsat core; `ORTAP_CAP=N`
+   raises the number of orderings tried (48).
 
 ## Views
 
@@ -270,6 +293,16 @@ hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this READM
   the columns' own optimum and never exceeds the full model's; drawn Metal1 keeps M1.b);
 - `checks/pin_access.py` (the pin-access count of the not-met list) is checked on hand-drawn
   pins and on `sg13g2_inv_1` worked out by hand;
+- the detour pass on the generator cases of `tests/cases` (`tests/test_detours.py`): a clocked
+  inverter, the C2MOS latch, clock gate and flip-flop planned for `hvx_dlhq_1`, `hvx_icgtp_1` and
+  `hvx_dfrbp_1` (not yet library cells: their Liberty needs the sequential characterisation
+  wired into `char.py`) each route only in that pass, are clean in the kit's DRC between taps
+  and in the abutment array, pass LVS, CP-SAT agrees with z3, and ngspice on their klayout-pex
+  netlists follows their Verilog models (`tests/cases/hvx_cases.v`, with the specify timing
+  checks the Liberty will carry) through reset, capture and hold at typ and slow; on the
+  flip-flop, `characterize/seq.py` bisects clock-to-Q, setup, hold, recovery, removal and the
+  minimum pulse widths, and measures one clock cycle's energy, at the four corners, and Yosys
+  maps registers onto the Liberty `ff` group those figures make; no library cell takes the pass;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
@@ -436,6 +469,8 @@ and the LEFs.
 | ctrl33 LibreLane GDS: kit DRC (maximal deck, antenna) / LVS (deep) | `make librelane-signoff` | 134-155 s / 11-12 s (same machine, same load) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
 | damage table (4 DRC/LVS classes, 50 copies) | `python checks/damage_table.py spacing only_contact swap_inputs inner_node` | 2 min 30 s |
+| detour-pass cases: width / Metal2 bridges / build time (machine shared with four other jobs) | `build/bin/ortap build --cells <dir with the case, a tap, a fill>` | einvp 6 sites / 0; latch 18 / 3, 40-80 s; clock gate 23 / 3, 263 s; flip-flop 32 / 6, 1110 s; the flip-flop with drive-2 outputs (not a case) 35 / 6, 769 s, DRC and LVS clean |
+| flip-flop case, extracted, 0.15 ns slews, 10 fF: clk-to-Q rise/fall, setup rise/fall, hold rise/fall, recovery/removal, min width clk high/low/reset low (ns); clock-cycle energy (pJ) | `python characterize/seq.py <pex netlist> hvx_case_dfrbp --out r.json` | typ 0.545/0.495, 0.055/0.104, -0.029/0.056, -0.353/0.355, 0.253/0.277/0.370; 0.321 — slow 0.808/0.733, 0.094/0.172, -0.059/0.080, -0.494/0.496, 0.370/0.382/0.533; 0.255 (4 corners, 11 bisection rounds: 433 s) |
 
 Figures not yet met stand in `docs/not_met.tsv`, which `make test` prints last.
 
