@@ -291,7 +291,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   const long pad_ylo = T.n1 + d.len("Cnt.e") + a / 2, pad_yhi = T.p0 - d.len("Cnt.e") - a / 2;
   std::vector<long> hw(el.size());
   for (size_t e = 0; e < el.size(); ++e) {
-    hw[e] = el[e].pads ? pad_half : trunk_hw;
+    // A gate contact on a trunk is covered by the trunk (M1.c across it, M1.c1 along it); a
+    // square pad only where the contact is all the Metal1 of its net (M1.d).
+    hw[e] = el[e].pads && el[e].lo == el[e].hi ? pad_half : trunk_hw;
     if (!trunk[e]) continue;
     el[e].y = m.var("y_" + el[e].net + "_" + std::to_string(e), 0, T.height);
     m.ge(el[e].y, zero + (ylo + hw[e]), el[e].net + ": trunk above the VSS rail");
@@ -310,7 +312,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
       cont_span(i, side, lo, hi);
       if (side == 0) m.ge(el[e].y, hi, el[e].net + ": trunk above its N contacts");
       else m.le(el[e].y, lo, el[e].net + ": trunk below its P contacts");
-      // M1.d: a strap long enough for the Metal1 minimum area on its own.
+      // M1.d: a strap long enough for the Metal1 minimum area on its own, where it is all the
+      // Metal1 of its net (a one-column element); a trunk across columns joins it otherwise.
+      if (el[e].lo != el[e].hi) continue;
       const long len = (pad_area + 2 * strap_hw - 1) / (2 * strap_hw);
       if (side == 0) m.ge(el[e].y + trunk_hw - lo, zero + (len + m1c1), el[e].net + " M1.d: strap area");
       else m.ge(hi - el[e].y + trunk_hw, zero + (len + m1c1), el[e].net + " M1.d: strap area");
@@ -413,7 +417,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
         const long yc = ypad[side];
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
-        add_m1(net, {xc - pad_half, yc - pad_half, xc + pad_half, yc + pad_half});
+        const Element& pe = el[sx.pad_elem[side]];
+        const long ph = pe.lo == pe.hi ? pad_half : trunk_hw;
+        add_m1(net, {xc - std::max(ph, pad_hw), yc - ph, xc + std::max(ph, pad_hw), yc + ph});
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
       continue;
@@ -453,7 +459,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   for (size_t e = 0; e < el.size(); ++e) {
     if (!trunk[e] || el[e].lo == el[e].hi) continue;
     const long y = m.val(el[e].y);
-    auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw; };
+    auto end_hw = [&](int i) { return sl[i].gate ? pad_hw : strap_hw; };
     add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - trunk_hw, xv(el[e].hi) + end_hw(el[e].hi), y + trunk_hw});
   }
   for (auto& [net, at] : label_at)
