@@ -15,6 +15,14 @@ FUNCTIONS = {
     "hvx_nand2_1": {"Y": "!(A&B)"},
     "hvx_nor2_1": {"Y": "!(A|B)"},
     "hvx_aoi21_1": {"Y": "!((A1&A2)|B)"},
+    "hvx_inv_8": {"Y": "!A"}, "hvx_buf_4": {"X": "A"}, "hvx_buf_8": {"X": "A"},
+    "hvx_clkbuf_2": {"X": "A"}, "hvx_clkbuf_4": {"X": "A"}, "hvx_clkbuf_8": {"X": "A"},
+    "hvx_nand2_2": {"Y": "!(A&B)"},
+    "hvx_nand3_1": {"Y": "!(A&B&C)"},
+    "hvx_nor3_1": {"Y": "!(A|B|C)"},
+    "hvx_o21ai_1": {"Y": "!((A1|A2)&B1)"},
+    "hvx_xor2_1": {"X": "(A&!B)|(!A&B)"},
+    "hvx_xnor2_1": {"Y": "!((A&!B)|(!A&B))"},
     "hvx_tiehi": {"HI": "1"}, "hvx_tielo": {"LO": "0"},
     "hvx_spare_a": {"Y1": "1", "Y2": "1", "Y3": "1"},
 }
@@ -65,20 +73,26 @@ class Cell:
                 for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
     def arcs(self):
-        """(input, output, side-input values) per arc: the first side state (in states() order)
-        in which the input controls the output, i.e. the others sit at non-controlling values."""
+        """(input, output, side-input values, sense) per arc: for each sense in which the input
+        controls the output, the first side state (in states() order) that gives it. A unate
+        input has one arc; a binate one (XOR) one per sense, each with its side state."""
         out = []
         for o in self.outputs:
             for i in self.inputs:
                 others = [p for p in self.inputs if p != i]
+                seen = set()
                 for bits in itertools.product((0, 1), repeat=len(others)):
                     side = dict(zip(others, bits))
                     f0 = evaluate(self.functions[o], {**side, i: 0})
                     f1 = evaluate(self.functions[o], {**side, i: 1})
-                    if f0 != f1:
-                        out.append((i, o, side, "positive_unate" if f1 else "negative_unate"))
-                        break
+                    sense = "positive_unate" if f1 > f0 else "negative_unate"
+                    if f0 != f1 and sense not in seen:
+                        seen.add(sense)
+                        out.append((i, o, side, sense))
         return out
+
+    def binate(self, inp, out):
+        return sum(1 for a in self.arcs() if a[:2] == (inp, out)) > 1
 
 
 def when(state):

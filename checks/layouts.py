@@ -64,7 +64,7 @@ def single_cases(lib, row, outdir):
         ly.write(str(outdir / f"{name}.gds"))
 
 
-def array_case(lib, row, outdir, max_rows=16):
+def array_case(lib, row, outdir, max_rows=64):
     """Rows of tap-to-tap segments, each segment exactly one latch-up pitch long; cells taken
     round-robin (a different neighbour each time) until every cell has sat in a flipped and in
     an unflipped row and next to a tap on either side."""

@@ -47,6 +47,68 @@ module hvx_aoi21_1 (Y, A1, A2, B); output Y; input A1, A2, B;
   specify (A1 => Y) = (0.1, 0.1); (A2 => Y) = (0.1, 0.1); (B => Y) = (0.1, 0.1); endspecify
 endmodule
 
+module hvx_inv_8 (Y, A); output Y; input A;
+  not (Y, A);
+  specify (A => Y) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_buf_4 (X, A); output X; input A;
+  buf (X, A);
+  specify (A => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_buf_8 (X, A); output X; input A;
+  buf (X, A);
+  specify (A => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_clkbuf_2 (X, A); output X; input A;
+  buf (X, A);
+  specify (A => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_clkbuf_4 (X, A); output X; input A;
+  buf (X, A);
+  specify (A => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_clkbuf_8 (X, A); output X; input A;
+  buf (X, A);
+  specify (A => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_nand2_2 (Y, A, B); output Y; input A, B;
+  nand (Y, A, B);
+  specify (A => Y) = (0.1, 0.1); (B => Y) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_nand3_1 (Y, A, B, C); output Y; input A, B, C;
+  nand (Y, A, B, C);
+  specify (A => Y) = (0.1, 0.1); (B => Y) = (0.1, 0.1); (C => Y) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_nor3_1 (Y, A, B, C); output Y; input A, B, C;
+  nor (Y, A, B, C);
+  specify (A => Y) = (0.1, 0.1); (B => Y) = (0.1, 0.1); (C => Y) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_o21ai_1 (Y, A1, A2, B1); output Y; input A1, A2, B1;
+  wire o;
+  or (o, A1, A2);
+  nand (Y, o, B1);
+  specify (A1 => Y) = (0.1, 0.1); (A2 => Y) = (0.1, 0.1); (B1 => Y) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_xor2_1 (X, A, B); output X; input A, B;
+  xor (X, A, B);
+  specify (A => X) = (0.1, 0.1); (B => X) = (0.1, 0.1); endspecify
+endmodule
+
+module hvx_xnor2_1 (Y, A, B); output Y; input A, B;
+  xnor (Y, A, B);
+  specify (A => Y) = (0.1, 0.1); (B => Y) = (0.1, 0.1); endspecify
+endmodule
+
 module hvx_tiehi (HI); output HI;
   assign HI = 1'b1;
 endmodule
