@@ -48,19 +48,23 @@ def _pin_nodes(ports):
     return nodes
 
 
-def arc_timing(cell, ports, netlist_text, corner, inp, out, side, sense, slew, load, family="hv"):
+def arc_timing(cell, ports, netlist_text, corner, inp, out, side, sense, slew, load, family="hv",
+               drive=1):
     """Input `inp` rises at t1 and falls at t2 (linear ramp, 20-80 % = slew ns); the other inputs
     are held at `side`; `out` drives `load` pF. Returns (text, names, windows)."""
     v = corner.vdd
     ramp = slew / (V_SLEW_HI - V_SLEW_LO)            # 0-100 % ramp time, ns
     # Long enough for the slowest cell at the biggest load to settle (~3 output transitions
-    # after the input ramp ends); m_vend* check it, so a too short hold is an error, not a value.
-    hold = 2 * ramp + 1.5 + 80 * load
+    # after the input ramp ends; a drive-k output is k times stronger); m_vend* check it, so a
+    # too short hold is an error, not a value.
+    hold = 2 * ramp + 1.5 + 80 * load / drive
     t1 = 0.5
     t2 = t1 + ramp + hold
     tend = t2 + ramp + hold
-    # Step cap: 10 points on the fastest ramp; PWL corners are breakpoints anyway.
-    tmax = min(ramp / 10, 0.02)
+    # Step cap: 10 points on the fastest ramp (PWL corners are breakpoints anyway), and no
+    # finer than the output edge needs at a heavy load (~50 points on a 20-80 % edge of
+    # ~5 ns/pF x load).
+    tmax = max(min(ramp / 10, 0.02), 0.02 * load / drive)
     nodes = _pin_nodes(ports)
     s = header(f"{cell} {inp}->{out} slew={slew} load={load} {corner.name}", corner, netlist_text, family)
     s.append(dut(cell, ports, nodes))

@@ -36,6 +36,11 @@ def kit_subckt(name):
     return m.group(0) + "\n"
 
 
+def arc_tag(c, inp, out, sense, i, k):
+    """Bench name of one table point; a binate input's arcs carry their sense."""
+    return f"arc_{inp}_{out}_{sense[:3] + '_' if c.binate(inp, out) else ''}{i}_{k}"
+
+
 def plan(cells, corners):
     """Every bench of every cell at every corner; each job keeps the tag that says what it is."""
     jobs = []
@@ -66,10 +71,10 @@ def plan(cells, corners):
                 for inp, out, side, sense in c.arcs():
                     for i, s in enumerate(measure.SLEWS):
                         for k, ld in enumerate(measure.loads(c)):
-                            add(f"arc_{inp}_{out}_{i}_{k}",
+                            add(arc_tag(c, inp, out, sense, i, k),
                                 f"{lab} arc {inp}->{out} ({when(side)}) slew={s} load={ld}",
                                 bench.arc_timing(c.name, c.ports, net, corner, inp, out, side,
-                                                 sense, s, ld))
+                                                 sense, s, ld, drive=c.drive))
     # The kit's 1.2 V cells, for the datasheet comparison (decap capacitance, tie leakage).
     for cn, corner in KIT_LV.items():
         for name in KIT_REF_CELLS:
@@ -98,7 +103,8 @@ def kit_liberty_leakage():
 
 def collect(cells, corners, jobs):
     by = {j.tag: j.result for j in jobs}
-    res = {"tables": {"slews_ns": measure.SLEWS, "loads_pF": measure.LOADS},
+    res = {"tables": {"slews_ns": measure.SLEWS, "loads_pF": measure.LOADS,
+                      "out_slew_limit_ns": measure.OUT_SLEW_LIMIT},
            "corners": {}, "cells": {}, "kit": kit_liberty_leakage()}
     for c in cells:
         res["cells"][c.name] = {"kind": c.kind, "role": c.role, "width_um": c.width_um,
@@ -147,8 +153,8 @@ def collect(cells, corners, jobs):
                 d["arcs"], d["pins"] = [], {}
                 for inp, out, side, sense in c.arcs():
                     arc = {"related_pin": inp, "pin": out, "side": side, "when": when(side),
-                           "timing_sense": sense}
-                    pts = [[measure.arc_point(by[(cn, c.name, f"arc_{inp}_{out}_{i}_{k}")], sense,
+                           "timing_sense": sense, "binate": c.binate(inp, out)}
+                    pts = [[measure.arc_point(by[(cn, c.name, arc_tag(c, inp, out, sense, i, k))], sense,
                                               v, ld, f"{lab} arc {inp}->{out} slew={s} load={ld}")
                             for k, ld in enumerate(measure.loads(c))]
                            for i, s in enumerate(measure.SLEWS)]
@@ -161,6 +167,15 @@ def collect(cells, corners, jobs):
                         raise CharError(f"{lab} pin {inp}: non-positive input charge {pc}")
                     d["pins"].setdefault(inp, {"rise_cap": pc["cin_rise"], "fall_cap": pc["cin_fall"],
                                                "cap": (pc["cin_rise"] + pc["cin_fall"]) / 2})
+                d["max_cap_pF"] = {}
+                for out in c.outputs:
+                    mc = measure.max_capacitance([a for a in d["arcs"] if a["pin"] == out],
+                                                 measure.loads(c))
+                    if mc is None:
+                        raise CharError(f"{lab} output {out}: the load axis {measure.loads(c)} pF "
+                                        f"stays under the {measure.OUT_SLEW_LIMIT} ns output-slew "
+                                        f"limit: extend measure.LOADS")
+                    d["max_cap_pF"][out] = mc
     kit = res["kit"]
     for (tag, r) in by.items():
         if tag[0] != "kit":

@@ -23,7 +23,7 @@ def table(kind, name, t, slews, loads, ind):
             f"{p}  values ( \\\n{rows} \\\n{p}  );\n{p}}}\n")
 
 
-def cell_text(name, info, d, corner, slews, loads):
+def cell_text(name, info, d, corner, slews, loads, tie_cap):
     role = info["role"]
     s = [f"  cell ({name}) {{", f"    area : {g(info['area_um2'])};",
          f"    cell_footprint : \"{name.rsplit('_', 1)[0] if name[-1].isdigit() else name}\";"]
@@ -52,14 +52,22 @@ def cell_text(name, info, d, corner, slews, loads):
     for o in info["outputs"]:
         s += [f"    pin ({o}) {{", "      direction : \"output\";", pins,
               f"      function : \"{info['functions'][o]}\";"]
+        if role == "tie":
+            # A tie holds gate inputs at a rail and has no timing arc: it may carry what an x1
+            # cell's load axis covers (the top of the drive-1 tables).
+            s.append(f"      max_capacitance : {g(tie_cap)};")
         if role == "logic":
-            s += [f"      min_capacitance : {g(loads[0])};", f"      max_capacitance : {g(loads[-1])};"]
+            # Where the worst output transition reaches the output-slew limit (char.py).
+            s += [f"      min_capacitance : {g(loads[0])};",
+                  f"      max_capacitance : {g(d['max_cap_pF'][o])};"]
             for arc in d["arcs"]:
                 if arc["pin"] != o:
                     continue
                 s += ["      timing () {", f"        related_pin : \"{arc['related_pin']}\";",
                       f"        timing_sense : {arc['timing_sense']};",
                       "        timing_type : combinational;"]
+                if arc.get("binate"):  # one group per sense, each under its side state
+                    s += [f"        when : \"{arc['when']}\";", f"        sdf_cond : \"{arc['when']}\";"]
                 for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     s.append(table(k, TEMPLATE, arc[k], slews, loads, 8).rstrip("\n"))
                 s.append("      }")
@@ -67,6 +75,8 @@ def cell_text(name, info, d, corner, slews, loads):
                 if arc["pin"] != o:
                     continue
                 s += ["      internal_power () {", f"        related_pin : \"{arc['related_pin']}\";"]
+                if arc.get("binate"):
+                    s.append(f"        when : \"{arc['when']}\";")
                 for k in ("rise_power", "fall_power"):
                     s.append(table(k, PTEMPLATE, arc[k], slews, loads, 8).rstrip("\n"))
                 s.append("      }")
@@ -111,6 +121,8 @@ def library_text(res, cn):
          "  default_input_pin_cap : 0;",
          "  default_leakage_power_density : 0;",
          f"  default_max_capacitance : {g(loads[-1])};",
+         f"  /* max_capacitance of each output: the load at which its worst output transition "
+         f"reaches {g(res['tables']['out_slew_limit_ns'])} ns */",
          f"  default_max_transition : {g(slews[-1])};",
          "  default_output_pin_cap : 0;",
          "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
@@ -131,7 +143,7 @@ def library_text(res, cn):
          f"    index_1 ({idx(slews)});", f"    index_2 ({idx(loads)});", "  }"]
     # Each cell's tables carry their own load index (scaled with drive); the template keeps drive 1.
     body = "".join(cell_text(c, res["cells"][c], cr["cells"][c], cr, slews,
-                             res["cells"][c].get("loads_pF", loads))
+                             res["cells"][c].get("loads_pF", loads), loads[-1])
                    for c in sorted(cr["cells"]))
     return head + "\n".join(s) + "\n" + body + "}\n"
 

@@ -6,18 +6,38 @@ from .cells import evaluate, when
 from .runner import CharError
 
 # Table axes (ns, pF). The x1 cells' input pins measure ~4.5-5 fF (inv_4: ~19 fF), so 1 fF is
-# an unloaded output, 4-12 fF a fanout of 1-2, 100 fF a fanout of ~20 or a long route. Slews:
-# 0.05 ns is about what an hvx_inv_1 gives into one x1 input at typ; 3 ns covers the slowest
-# output edge in the tables (hvx_aoi21_1 rising into 100 fF at the slow corner, ~3.06 ns), so
-# every output transition a table produces can be looked up as an input transition.
+# an unloaded output, 5-30 fF a fanout of 1-6. Slews: 0.05 ns is about what an hvx_inv_1 gives
+# into one x1 input at typ; 3 ns is the output-slew limit (OUT_SLEW_LIMIT), so every output
+# transition a cell may give under its max_capacitance can be looked up as an input transition.
 SLEWS = [0.05, 0.15, 0.45, 1.2, 3.0]
-LOADS = [0.001, 0.004, 0.012, 0.035, 0.1]     # for drive 1; loads(cell) scales by drive
+# The load axis runs past the load at which the weakest x1 output reaches OUT_SLEW_LIMIT at the
+# fastest corner (hvx_inv_1's rise: ~0.45 pF at fast), so max_capacitance lies inside the tables.
+LOADS = [0.001, 0.006, 0.03, 0.15, 0.6]     # for drive 1; loads(cell) scales by drive
+OUT_SLEW_LIMIT = SLEWS[-1]  # ns: the output transition that sets each output's max_capacitance
 
 
 def loads(cell):
-    """Load axis of one cell (pF): LOADS times its drive (inv_4 up to 400 fF). With one axis for
-    every drive the resizer never saw a reason for inv_4, and above 100 fF it extrapolated."""
+    """Load axis of one cell (pF): LOADS times its drive (inv_4 up to 4 x the x1 top). With one
+    axis for every drive the resizer never saw a reason for inv_4, and above it extrapolated."""
     return [round(x * cell.drive, 6) for x in LOADS]
+
+
+def max_capacitance(arcs, loads_pf, limit=OUT_SLEW_LIMIT):
+    """The load (pF) at which the worst output transition of these arcs (over every input slew,
+    rising and falling) reaches `limit` ns, linear between the two table loads around it.
+    None if the top of the load axis stays below the limit (the axis does not reach it)."""
+    worst = [max(max(arc[k][i][j] for arc in arcs for i in range(len(arc[k])))
+                 for k in ("rise_transition", "fall_transition")) for j in range(len(loads_pf))]
+    if worst[0] >= limit:
+        raise CharError(f"output transition {worst[0]:.3g} ns at the smallest load is over the "
+                        f"{limit} ns limit")
+    for j in range(1, len(loads_pf)):
+        if worst[j] >= limit:
+            f = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return loads_pf[j - 1] + f * (loads_pf[j] - loads_pf[j - 1])
+    return None
+
+
 # Table point whose input charge gives the pin capacitance: a mid-table slew, the smallest load
 # (the Miller share of the output swing is then what a lightly loaded receiver shows).
 CAP_POINT = (2, 0)

@@ -105,10 +105,13 @@ def test_complete(libs):
                 whens = sorted(lp["attrs"]["when"] for lp in sub(g, "leakage_power"))
                 assert whens == sorted(when(s) for s in c.states()), (where, name, whens)
             if c.role == "logic":
-                for inp, out, _side, _sense in c.arcs():
+                for inp, out, side, sense in c.arcs():
+                    # A binate input (XOR) has one group per sense, under its side state.
                     t = [x for x in sub(pins[out], "timing")
-                         if x["attrs"]["related_pin"] == inp]
-                    assert len(t) == 1, (where, name, inp, out)
+                         if x["attrs"]["related_pin"] == inp and x["attrs"]["timing_sense"] == sense]
+                    assert len(t) == 1, (where, name, inp, out, sense)
+                    if c.binate(inp, out):
+                        assert t[0]["attrs"]["when"] == when(side), (where, name, inp, sense)
                     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                         tab = sub(t[0], k)
                         assert len(tab) == 1, (where, name, inp, k)
@@ -118,7 +121,8 @@ def test_complete(libs):
                         assert len(rows) == n1 and all(len(r.split(",")) == n2 for r in rows), \
                             (where, name, inp, k)
                     p = [x for x in sub(pins[out], "internal_power")
-                         if x["attrs"]["related_pin"] == inp]
+                         if x["attrs"]["related_pin"] == inp
+                         and x["attrs"].get("when", when(side)) == when(side)]
                     assert len(p) == 1 and sub(p[0], "rise_power") and sub(p[0], "fall_power"), \
                         (where, name, inp)
 
