@@ -72,6 +72,7 @@ rules: $(ORTAP)
 test: all
 	KLPY=$(KLPY) $(PY) checks/ci_steps.py
 	@$(PY) checks/print_damage_table.py build/damage
+	@$(PY) checks/print_not_met.py
 
 # The OpenROAD block (flow/): make flow, make flow-signoff.
 include flow/flow.mk

@@ -49,15 +49,15 @@ def _pin_nodes(ports):
 
 
 def arc_timing(cell, ports, netlist_text, corner, inp, out, side, sense, slew, load, family="hv",
-               drive=1):
+               drive=1, hold_scale=1):
     """Input `inp` rises at t1 and falls at t2 (linear ramp, 20-80 % = slew ns); the other inputs
     are held at `side`; `out` drives `load` pF. Returns (text, names, windows)."""
     v = corner.vdd
     ramp = slew / (V_SLEW_HI - V_SLEW_LO)            # 0-100 % ramp time, ns
     # Long enough for the slowest cell at the biggest load to settle (~3 output transitions
     # after the input ramp ends; a drive-k output is k times stronger); m_vend* check it, so a
-    # too short hold is an error, not a value.
-    hold = 2 * ramp + 1.5 + 80 * load / drive
+    # too short hold is an error, not a value; char.py re-runs such a bench with hold_scale 4.
+    hold = 2 * ramp + 1.5 + 80 * load / drive * hold_scale
     t1 = 0.5
     t2 = t1 + ramp + hold
     tend = t2 + ramp + hold

@@ -41,6 +41,13 @@ def arc_tag(c, inp, out, sense, i, k):
     return f"arc_{inp}_{out}_{sense[:3] + '_' if c.binate(inp, out) else ''}{i}_{k}"
 
 
+def settled(job):
+    """Both output edges of an arc bench ended within SETTLE_FRAC of a rail."""
+    v = job.corner.vdd
+    return all(min(abs(job.result[n]), abs(job.result[n] - v)) <= measure.SETTLE_FRAC * v
+               for n in ("m_vend1", "m_vend2"))
+
+
 def plan(cells, corners):
     """Every bench of every cell at every corner; each job keeps the tag that says what it is."""
     jobs = []
@@ -75,6 +82,8 @@ def plan(cells, corners):
                                 f"{lab} arc {inp}->{out} ({when(side)}) slew={s} load={ld}",
                                 bench.arc_timing(c.name, c.ports, net, corner, inp, out, side,
                                                  sense, s, ld, drive=c.drive))
+                            jobs[-1].rerun = (c.name, c.ports, net, corner, inp, out, side, sense,
+                                              s, ld, c.drive)
     # The kit's 1.2 V cells, for the datasheet comparison (decap capacitance, tie leakage).
     for cn, corner in KIT_LV.items():
         for name in KIT_REF_CELLS:
@@ -204,6 +213,21 @@ def characterise(cell_names=None, corners=None, work=ROOT / "build/char", cache=
     todo = plan(cells, corners)
     t0 = time.time()
     run_all(todo, work, cache=cache, workers=jobs, cache_dir=cache_dir)
+    # A weak cell at a heavy load (nor3 rising at the slow corner) may not settle within the
+    # default hold: those benches alone run again with a four times longer hold.
+    slow = [j for j in todo if getattr(j, "rerun", None) and not settled(j)]
+    if slow:
+        again = []
+        for j in slow:
+            cell, ports, net, corner, inp, out, side, sense, s, ld, drive = j.rerun
+            text, names = bench.arc_timing(cell, ports, net, corner, inp, out, side, sense, s, ld,
+                                           drive=drive, hold_scale=4)
+            k = Job(j.label + " (long hold)", corner, net, text, names, j.dirname + "_long")
+            k.tag = j.tag
+            again.append(k)
+        run_all(again, work, cache=cache, workers=jobs, cache_dir=cache_dir)
+        swap = {k.tag: k for k in again}
+        todo = [swap.get(j.tag, j) for j in todo]
     res = collect(cells, corners, todo)
     ver = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     res["meta"] = {"benches": len(todo), "seconds": round(time.time() - t0, 1),

@@ -20,7 +20,7 @@ STEPS = [  # (step, what it checks, test files)
     ("views", "LEF read by OpenROAD and against layout, XOR with the kit", ["test_lef.py", "test_kit_xor.py"]),
     ("extraction", "klayout-pex netlists", ["test_extract.py"]),
     ("characterisation", "Liberty, re-simulation, Verilog against ngspice, STA on a path",
-     ["test_char.py", "test_verilog_dc.py", "test_sta_path.py"]),
+     ["test_char.py", "test_verilog_dc.py", "test_sta_path.py", "test_sizing.py", "test_fo4.py"]),
     ("damage", "damaged copies caught", ["test_damage.py"]),
     ("flow", "OpenROAD block, sign-off, antenna tool", ["test_flow.py", "test_antenna.py"]),
 ]

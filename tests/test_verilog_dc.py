@@ -148,3 +148,16 @@ def test_tie_and_spare_leakage_matches_liberty(name, corner):
         assert floor is not None and p_pw < floor, f"{name} {corner}: {p_pw:.3g} pW, Liberty 0 (< {floor} pW)"
     else:
         assert abs(p_pw - lib) <= 0.10 * lib, f"{name} {corner}: measured {p_pw:.4g} pW, Liberty {lib:.4g} pW"
+
+
+@pytest.mark.parametrize("name", sorted(n for n, c in ALL.items() if c.role == "logic"))
+def test_specify_paths_are_the_arcs(name):
+    """Every logic cell's specify block in lib/hvx.v names exactly its timing arcs (input =>
+    output pairs of cells.arcs(), which the Liberty tables hold)."""
+    text = (ROOT / "lib/hvx.v").read_text()
+    m = re.search(rf"^module {name} \(.*?^endmodule", text, re.M | re.S)
+    assert m, f"no module {name} in lib/hvx.v"
+    spec = re.search(r"specify(.*?)endspecify", m.group(0), re.S)
+    assert spec, f"{name}: no specify block"
+    paths = set(re.findall(r"\((\w+)\s*=>\s*(\w+)\)", spec.group(1)))
+    assert paths == {(i, o) for i, o, _, _ in ALL[name].arcs()}, (name, paths)
