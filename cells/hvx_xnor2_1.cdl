@@ -9,6 +9,6 @@ MN2 Y n1 n3 VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MN3 n3 A VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MN4 n3 B VSS VSS sg13_hv_nmos w=0.60u l=0.45u ng=1
 MP2 Y n1 VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
-MP3 Y A n4 VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
-MP4 n4 B VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
+MP3 Y B n4 VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
+MP4 n4 A VDD VDD sg13_hv_pmos w=1.20u l=0.45u ng=1
 .ENDS

@@ -69,6 +69,12 @@ def run_one(job, workdir, cache, cache_dir=None):
     (d / "bench.log").write_text(log)
     errs = [ln for ln in log.splitlines()
             if re.search(r"\berror\b|timestep too small|singular matrix|no convergence|failed", ln, re.I)]
+    # ngspice's operating point tries dynamic gmin, true gmin, then source stepping, each after
+    # the last failed: a stepping that failed is no error when a later one completed (a DC
+    # solution); a "transient op" (every stepping failed) stays an error.
+    if re.search(r"^Note: (True gmin|Source) stepping completed", log, re.M | re.I) and \
+            not re.search(r"transient op", log, re.I):
+        errs = [ln for ln in errs if not re.match(r"Warning: Dynamic gmin stepping failed$", ln.strip())]
     vals, missing = parse(r.stdout, job.names)
     if r.returncode or errs or missing:
         raise CharError(f"{job.label}: ngspice rc={r.returncode}; missing {missing}; "

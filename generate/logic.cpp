@@ -74,6 +74,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   long pad_half = pad_hw;  // square pad large enough for M1.d
   while ((2 * pad_half) * (2 * pad_half) < pad_area) ++pad_half;
   const long trunk_hw = m1w / 2;
+  // Metal1 under a Via1 (the router's pin access): V1.a with V1.c across, V1.c1 along.
+  const long via_hh = std::max(trunk_hw, (d.len("V1.a") + 2 * d.len("V1.c") + 1) / 2);
+  const long via_hw = (d.len("V1.a") + 2 * d.len("V1.c1") + 1) / 2;
   const long gate_space = std::max(d.len("Gat.b1"), d.len("Act.c"));  // uncontacted diffusion
   const long half_actb = (d.len("Act.b") + 1) / 2, half_m1b = (m1b + 1) / 2;
   const long strip_top[2] = {T.n1, T.p0};  // gap-side edge of each strip
@@ -292,8 +295,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   std::vector<long> hw(el.size());
   for (size_t e = 0; e < el.size(); ++e) {
     // A gate contact on a trunk is covered by the trunk (M1.c across it, M1.c1 along it); a
-    // square pad only where the contact is all the Metal1 of its net (M1.d).
-    hw[e] = el[e].pads && el[e].lo == el[e].hi ? pad_half : trunk_hw;
+    // square pad only where the contact is all the Metal1 of its net (M1.d); an input pin's
+    // trunk is as tall as a Via1 landing (V1.a, V1.c), so the router can reach its pads.
+    hw[e] = !el[e].pads ? trunk_hw : el[e].lo == el[e].hi ? pad_half : c.is_pin(el[e].net) ? via_hh : trunk_hw;
     if (!trunk[e]) continue;
     el[e].y = m.var("y_" + el[e].net + "_" + std::to_string(e), 0, T.height);
     m.ge(el[e].y, zero + (ylo + hw[e]), el[e].net + ": trunk above the VSS rail");
@@ -418,8 +422,9 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
         const Element& pe = el[sx.pad_elem[side]];
-        const long ph = pe.lo == pe.hi ? pad_half : trunk_hw;
-        add_m1(net, {xc - std::max(ph, pad_hw), yc - ph, xc + std::max(ph, pad_hw), yc + ph});
+        const long ph = pe.lo == pe.hi ? pad_half : c.is_pin(net) ? via_hh : trunk_hw;
+        const long pw = std::max({ph, pad_hw, c.is_pin(net) ? via_hw : 0L});
+        add_m1(net, {xc - pw, yc - ph, xc + pw, yc + ph});
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
       continue;
