@@ -48,6 +48,8 @@ export MIN_BUF_CELL_AND_PORTS = hvx_buf_1 A X
 export LATCH_MAP_FILE   = $(HVX_ROOT)/flow/platform/hvx/cells_latch.v
 export CLKGATE_MAP_FILE = $(HVX_ROOT)/flow/platform/hvx/cells_clkgate.v
 export ABC_DRIVER_CELL = hvx_buf_2
+# Clock tree: the balanced-edge clock buffers (rise and fall within a few %, docs/cells.md).
+export CTS_BUF_LIST = hvx_clkbuf_2 hvx_clkbuf_4 hvx_clkbuf_8
 export ABC_LOAD_IN_FF ?= 6.0
 ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
   ifneq ($(wildcard $(SDC_FILE)),)

@@ -51,12 +51,48 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
 |---|---|---|
 | `hvx_tapnp`, `hvx_tapw` | substrate tie under VSS, well tie under VDD (tapw: ≥ 4 contacts per tie) | 4, 7 |
 | `hvx_fill_1/2/4/8/16` | row background only | 1–16 |
-| `hvx_inv_1/2/4`, `hvx_buf_1/2` | NMOS 0.60 µm, PMOS 1.20 µm per finger, L = 0.45 µm | 3, 5, 8; 5, 7 |
-| `hvx_nand2_1`, `hvx_nor2_1`, `hvx_aoi21_1` | same device sizes | 5, 5, 7 |
+| `hvx_inv_1/2/4/8`, `hvx_buf_1/2/4/8` | NMOS 0.60 µm, PMOS 1.20 µm per finger, L = 0.45 µm; buffers: input stage 1 (2 for `_8`) | 3, 5, 8, 15; 5, 7, 10, 19 |
+| `hvx_clkbuf_2/4/8` | clock buffers: NMOS 0.45 µm, PMOS 1.20 µm per finger in both stages (balanced edges), input stage 1, 1, 2 | 7, 10, 19 |
+| `hvx_nand2_1/2`, `hvx_nand3_1`, `hvx_nor2_1`, `hvx_nor3_1`, `hvx_aoi21_1`, `hvx_o21ai_1` | see the sizing rule below | 5, 8, 7, 8, 7, 8, 10 |
+| `hvx_xor2_1`, `hvx_xnor2_1` | NOR2 into AOI21, NAND2 into OAI21 (unit devices) | 11, 11 |
 | `hvx_tiehi`, `hvx_tielo` | diode-connected MOS holds the output device on; no gate on the pin | 3, 3 |
 | `hvx_antn`, `hvx_antnp` | dantenna (+ dpantenna) under Recog.diode on pin DIODE | 3, 3 |
 | `hvx_decap_4/8/16/32` | NMOS gate on VDD, PMOS gate on VSS, split gate columns | 4, 8, 16, 32 |
 | `hvx_spare_a` | INV, NAND2, AOI21 with every input on its own tie-low; outputs Y1, Y2, Y3 | 16 |
+
+## Sizing rule per cell family
+
+The unit is hvx_inv_1: NMOS 0.60 µm, PMOS 1.20 µm (one finger fills each strip of the row),
+L = 0.45 µm. A PMOS cannot be wider than 1.20 µm in one finger, so a stronger pull-up takes
+more fingers, and the router pairs each finger with an NMOS finger of the same gate: a gate's
+N and P finger counts are kept equal.
+
+| family | pull-down | pull-up | why |
+|---|---|---|---|
+| inv, buf, `_k` drives | k unit NMOS fingers | k unit PMOS fingers | drive k |
+| clkbuf | NMOS 0.45 µm per finger | PMOS 1.20 µm per finger | P/N 2.67 instead of 2: rise and fall within a few % (inv_1 rises ~1.25x slower than it falls) |
+| nand2, nand3 | series stack of unit NMOS (nand2_2: two stacks) | parallel unit PMOS (nand2_2: two fingers each) | parallel pull-up: rise as inv_1's |
+| nor2 | two NMOS fingers per input | two series chains A-B of unit PMOS | a chain of two units in parallel with another: the pull-up of one unit PMOS |
+| aoi21 | A1-A2 stack unit; B two fingers | A1, A2 unit in parallel, in series with B in two fingers | worst path: one unit in series with two |
+| o21ai | B1 unit, A1/A2 two fingers each | two series chains A1-A2 of unit PMOS, B1 unit | as nor2 |
+| nor3 | unit NMOS | one series chain A-B-C of unit PMOS | folding three series inputs needs three gate-contact trunks overlapping in the gap; the router fits that for no ordering (listed in `checks/not_met.json`) |
+| xor2, xnor2 | unit devices | unit devices | two-stage composites; their output stage's rise transition is bounded instead of delay |
+
+`tests/test_sizing.py` asserts from the Liberty, at every corner and every (input slew, load)
+point of the drive-1 tables, that no drive-1 logic cell's worst rise exceeds 1.4x hvx_inv_1's:
+cell_rise for single-stage cells (every MOS gate an input pin), rise_transition for cells with an
+inner stage (buffers, xor2, xnor2). A cell that misses it is a row of `checks/not_met.json`, which
+`make test` prints at its end; the test checks that each row still holds with the figure written.
+
+Topologies tried for the cells this router cannot build yet (each tried as hand CDL; the generator
+reports "cannot be placed and routed", `ORTAP_DEBUG=1` lists the orderings): `hvx_mux2_1` as
+inverter + AOI22 + inverter, and as inverter + two series chains (S-A0, sb-A1, the kit's form) +
+inverter; `hvx_a22oi_1` with unit and with two-finger devices; `hvx_nor2_2` as four A-B chains;
+`hvx_xor2_1` as inverted inputs into a chained core + output inverter, and with the AOI21's n1
+device in two fingers. They fail the same two ways: a net whose N and P straps share a column
+blocks every trunk that must cross that column, and a set of trunks whose straps order them in a
+cycle (A above B's N strap, B above A's): one horizontal Metal1 trunk per net cannot route them;
+doglegs or a second trunk per net would.
 
 ## How a device cell is made (`generate/`)
 
@@ -70,7 +106,13 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
    gate and break spacing rules), contact counts, the height of each net's Metal1 trunk in
    the gap (0/1 variables stack trunks whose spans meet), straps that must clear other nets'
    straps, split gate columns (decaps), neighbouring fingers of one gate joined by a poly bar
-   in the gap, and the ties. z3 solves it; the narrowest ordering wins and its model is
+   in the gap, and the ties. A gate contact on a trunk is covered by the trunk itself (M1.c is 0
+   across it, M1.c1 along it); an input pin's trunk is as tall as a Via1 landing (V1.a + 2 V1.c,
+   0.21 µm) and its gate contacts get a Via1-sized pad (V1.a + 2 V1.c1 long), so the router
+   reaches every pin; only a gate contact that is all the Metal1 of its net gets the square pad
+   that M1.d asks for, and only a strap that is all the Metal1 of its net must be long enough for
+   M1.d. This leaves room for three gate trunks in the 0.80 µm window that Cnt.e leaves between
+   the strips (with 0.30 µm pads on every gate trunk only two fit), which xor2 and xnor2 need. z3 solves it; the narrowest ordering wins and its model is
    exported for CP-SAT.
 
 ## Views
@@ -94,8 +136,7 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
 - `lib/hvx_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C,hot_3p30V_125C}.lib`: our own ngspice
   runs (`characterize/`, corners named once in `corners.py`: `cornerMOShv.lib` mos_tt/ss/ff) on
   the extracted netlists: 5 × 5 NLDM delay and transition tables (input transition 0.05–3 ns,
-  load 1–100 fF times the drive: up to 200 fF for `_2`, 400 fF for `hvx_inv_4`), input
-  capacitance, internal energy, leakage per input state with `when` and `cell_leakage_power`.
+  load 1–600 fF times the drive), input capacitance, internal energy, leakage per input state with `when` and `cell_leakage_power`.
   Every input and supply of every bench is driven; a bench that fails, stalls or misses a
   measurement is an error naming cell, arc and corner. Cache keyed by corner, netlist text and
   bench text. Gear integration (the default rang on the extracted RC). Each ngspice runs with
@@ -107,7 +148,16 @@ keep rows of fills tied. See `docs/cells.md` for every width beside the kit's 1.
   `sg13g2_decap_4/_8` and `sg13g2_tiehi/_tielo` simulated the same way on the kit's netlists
   (and the kit's own Liberty figure), all from the runs that made the Liberty.
 
-Known limits of the Liberty: one side state per arc (no `when`/`sdf_cond` variants), no
+- Output limits: each logic output's `max_capacitance` is the load at which its worst output
+  transition (rise or fall, over every input slew of the table) reaches 3 ns, the output-slew
+  limit (`measure.OUT_SLEW_LIMIT`, the top of the input-transition axis, so every edge a cell
+  may give can be looked up as an input edge); it is interpolated inside the load axis, which
+  runs past it at every corner (char.py stops with an error otherwise). Tie and spare outputs:
+  `max_capacitance` = the top of the drive-1 load axis (they hold gates at a rail, no arc).
+- A binate input (xor2, xnor2) has one timing group per sense, each with the side state that
+  gives it as `when`/`sdf_cond`.
+
+Known limits of the Liberty: one side state per unate arc (no `when`/`sdf_cond` variants), no
 passive input power, ties without `driver_type`. Leakage below the round-off floor of a DC run
 (decaps, ties and the spare at 25 °C) is written as 0 with that floor in a comment.
 
@@ -147,6 +197,17 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
   typ and slow; stated DC bounds for the cells without logic: tie output under a 1 MΩ load
   within 5 % of the rail, decap leakage < 1 nA, antenna diode reverse current < 1 nA and
   forward > 100 nA at 0.8 V, tap and fill supply current < 1 pA;
+- sizing, from the Liberty at every corner (`tests/test_sizing.py`): no drive-1 logic cell rises
+  more than 1.4x slower than hvx_inv_1 at the same input slew and load (loads from inv_1's FO4
+  load up; cell_rise for single-stage cells, rise_transition for cells with an inner stage), the
+  misses being exactly the rows of `checks/not_met.json` with their figures; clock buffers' rise
+  and fall within 16 % for input edges up to 0.15 ns (measured worst 15 %, plain buffers
+  19-44 %); every logic output's max_capacitance inside its load axis with its worst output
+  transition there at the 3 ns limit; every tie output carries one;
+- FO4 of hvx_inv_1 (`characterize/fo4.py`, `tests/test_fo4.py`): an inverter chain each driving
+  four, on the extracted netlist at typ, within 10 % of the FO4 the typ Liberty predicts; the
+  kit's 1.2 V sg13g2_inv_1 measured by the same bench for scale;
+- every logic cell's `specify` paths in `lib/hvx.v` are its Liberty arcs;
 - KLayout reads every GDS; the prBoundary equals the solved size; rebuilds are byte-identical;
 - `ortap rules` points every rule at a deck line that holds it; no decimal literal in the
   generator sources; `docs/row_template.md` is current;
@@ -169,6 +230,9 @@ VDD 3.3 V, OpenROAD's own antenna repair off (ours runs instead).
 (below) through ORFS's `make run`, then ORFS to the merged GDS. `FLOW_ANTENNA=0` makes the stage
 report only; `FLOW_TAG` names the work area under `build/flow/`.
 
+The platform's clock tree uses the balanced-edge clock buffers (`CTS_BUF_LIST = hvx_clkbuf_2
+hvx_clkbuf_4 hvx_clkbuf_8`); ctrl33 has no register, so CTS adds nothing there.
+
 `flow/designs/ctrl33/` is a combinational 3.3 V block (4-to-16 decoder with enable, 8-bit
 comparator, 16-bit parity, a constant that needs ties, an active-low power-down line into
 300 fF) on a 4 ns virtual clock, laid out as a strip of rows beside an analog block (168 sites
@@ -176,7 +240,9 @@ by 236 rows): its pins sit at the bottom with the logic, and the analog block's 
 `ana_ok` enters at the top, a ~1 mm Metal4 line into one receiver (`u_ana_rx`, placed FIRM by
 the floorplan hook, which also spreads four `hvx_spare_a` with an `hvx_tapw` each and puts
 `hvx_antnp` on `en`). Every cell of the library has an instance: `hvx_antn` from the antenna
-tool on `ana_ok`, `hvx_inv_4` from the resizer on the power-down line. Two settings were needed
+tool on `ana_ok`, `hvx_inv_4` from the resizer on the power-down line, and a check word `chk[3:0]` written with
+the cells synthesis would not pick by itself there (nand3, nor3, o21ai, nand2_2, inv_8, buf_4/8,
+clkbuf_2/4/8, xor2, xnor2; instances `u_chk_*`, dont_touch from the floorplan hook). Two settings were needed
 and are said in its `config.mk`: no port buffers (so the inverter of the power-down line is
 sized up), and placement by wirelength only (timing-driven placement aborts with RSZ-2008,
 "wire step options empty", an OpenROAD internal error on the strip's long nets).
@@ -216,7 +282,8 @@ and the LEFs.
 | what | command | figure |
 |---|---|---|
 | whole CI on a clean clone (venvs, C++ build, cells, kpex, characterisation from nothing, three block flows with sign-off, 287 tests) | `CI=true bash .ci/run` | 11 min 14 s wall on 8 cores; 29 min 17 s pinned to 2 cores (`taskset -c 0,1`, the commit before the Metal4 pin) (2026-12-16) |
-| solve and write every cell | `build/bin/ortap build` | under 1 s |
+| solve and write every cell | `build/bin/ortap build` | 13 s (xor2/xnor2 take most of it) |
+| FO4 of hvx_inv_1, extracted, typ 3.3 V 25 °C | `python characterize/fo4.py` | 196.5 ps (fall 174.2, rise 218.8); the typ Liberty predicts 188.9 ps; the kit's sg13g2_inv_1 at 1.2 V (its CDL, same bench): 76.2 ps, ratio 2.58 (2026-12-16) |
 | kit DRC, one cell between taps | `python checks/drc.py out.json build/drc_cases/hvx_inv_1.gds` | about 13 s |
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 20.3 s (8 cores), 72.9 s (2 cores) |
