@@ -7,9 +7,14 @@ hvx row height 4.20 um; devices = CDL instances (a multi-finger device counts on
 |---|---|---|---|---|---|---|---|---|
 | hvx_antn | antenna | 1.44 | 6.05 | 1 | sg13g2_antennanp | 1.44 | 5.44 | 2 |
 | hvx_antnp | antenna | 1.44 | 6.05 | 2 | sg13g2_antennanp | 1.44 | 5.44 | 2 |
-| hvx_aoi21_1 | device | 3.36 | 14.11 | 6 | sg13g2_a21oi_1 | 2.40 | 9.07 | 6 |
+| hvx_aoi21_1 | device | 3.84 | 16.13 | 6 | sg13g2_a21oi_1 | 2.40 | 9.07 | 6 |
 | hvx_buf_1 | device | 2.40 | 10.08 | 4 | sg13g2_buf_1 | 1.92 | 7.26 | 4 |
 | hvx_buf_2 | device | 3.36 | 14.11 | 4 | sg13g2_buf_2 | 2.40 | 9.07 | 4 |
+| hvx_buf_4 | device | 4.80 | 20.16 | 4 | sg13g2_buf_4 | 3.84 | 14.52 | 4 |
+| hvx_buf_8 | device | 9.12 | 38.30 | 4 | sg13g2_buf_8 | 6.24 | 23.59 | 4 |
+| hvx_clkbuf_2 | device | 3.36 | 14.11 | 4 | sg13g2_buf_2 | 2.40 | 9.07 | 4 |
+| hvx_clkbuf_4 | device | 4.80 | 20.16 | 4 | sg13g2_buf_4 | 3.84 | 14.52 | 4 |
+| hvx_clkbuf_8 | device | 9.12 | 38.30 | 4 | sg13g2_buf_8 | 6.24 | 23.59 | 4 |
 | hvx_decap_16 | device | 7.68 | 32.26 | 2 | sg13g2_decap_8 | 3.36 | 12.70 | 2 |
 | hvx_decap_32 | device | 15.36 | 64.51 | 2 | sg13g2_decap_8 | 3.36 | 12.70 | 2 |
 | hvx_decap_4 | device | 1.92 | 8.06 | 2 | sg13g2_decap_4 | 1.92 | 7.26 | 2 |
@@ -22,10 +27,17 @@ hvx row height 4.20 um; devices = CDL instances (a multi-finger device counts on
 | hvx_inv_1 | device | 1.44 | 6.05 | 2 | sg13g2_inv_1 | 1.44 | 5.44 | 2 |
 | hvx_inv_2 | device | 2.40 | 10.08 | 2 | sg13g2_inv_2 | 1.92 | 7.26 | 2 |
 | hvx_inv_4 | device | 3.84 | 16.13 | 2 | sg13g2_inv_4 | 2.88 | 10.89 | 2 |
+| hvx_inv_8 | device | 7.20 | 30.24 | 2 | sg13g2_inv_8 | 4.80 | 18.14 | 2 |
 | hvx_nand2_1 | device | 2.40 | 10.08 | 4 | sg13g2_nand2_1 | 1.92 | 7.26 | 4 |
-| hvx_nor2_1 | device | 2.40 | 10.08 | 4 | sg13g2_nor2_1 | 1.92 | 7.26 | 4 |
+| hvx_nand2_2 | device | 3.84 | 16.13 | 6 | sg13g2_nand2_2 | 2.88 | 10.89 | 4 |
+| hvx_nand3_1 | device | 3.36 | 14.11 | 6 | sg13g2_nand3_1 | 2.40 | 9.07 | 6 |
+| hvx_nor2_1 | device | 3.84 | 16.13 | 6 | sg13g2_nor2_1 | 1.92 | 7.26 | 4 |
+| hvx_nor3_1 | device | 3.36 | 14.11 | 6 | sg13g2_nor3_1 | 2.40 | 9.07 | 6 |
+| hvx_o21ai_1 | device | 4.80 | 20.16 | 8 | sg13g2_o21ai_1 | 2.40 | 9.07 | 6 |
 | hvx_spare_a | device | 7.68 | 32.26 | 14 | - | - | - | - |
 | hvx_tapnp | tap | 1.92 | 8.06 | 0 | - | - | - | - |
 | hvx_tapw | tap | 3.36 | 14.11 | 0 | - | - | - | - |
 | hvx_tiehi | device | 1.44 | 6.05 | 2 | sg13g2_tiehi | 1.92 | 7.26 | 4 |
 | hvx_tielo | device | 1.44 | 6.05 | 2 | sg13g2_tielo | 1.92 | 7.26 | 4 |
+| hvx_xnor2_1 | device | 5.28 | 22.18 | 10 | sg13g2_xnor2_1 | 3.84 | 14.52 | 10 |
+| hvx_xor2_1 | device | 5.28 | 22.18 | 10 | sg13g2_xor2_1 | 3.84 | 14.52 | 10 |
