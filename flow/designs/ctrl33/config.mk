@@ -15,6 +15,7 @@ export CORE_AREA = 10.08 12.6 90.72 1003.8
 export IO_CONSTRAINTS = $(HVX_DESIGN_DIR)/pins.tcl
 
 # Hooks: spares/diode after tapcell, decaps before routing (fills' supplies: the platform).
+export PRE_FLOORPLAN_TCL     = $(HVX_DESIGN_DIR)/keep.tcl
 export POST_TAPCELL_TCL      = $(HVX_DESIGN_DIR)/spares.tcl
 export POST_DETAIL_PLACE_TCL = $(PLATFORM_DIR)/decap.tcl
 export PLACE_DENSITY = 0.75

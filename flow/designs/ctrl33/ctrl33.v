@@ -43,7 +43,7 @@ module ctrl33 (
   assign ana_pd_n = ~pd;
 
   // A check word built from cells that synthesis would not pick here by itself (placed as
-  // written, dont_touch from the floorplan hook): every logic cell and drive of the library
+  // written; keep.tcl holds those the resizer could swap): every logic cell and drive of the library
   // has an instance in the block. chk[0] = d[0] & !((!(a[1] & b[1] & en) | !(a[2] | b[2] | pd))
   // & op[0]); chk[1] = en through two buffers, chk[2] = d[1] through three clock buffers;
   // chk[3] = !((a[3] ^ b[3]) ^ d[2]).

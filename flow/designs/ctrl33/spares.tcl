@@ -64,8 +64,3 @@ set diode [odb::dbInst_create $block [$db findMaster hvx_antnp] "DIODE_en"]
 global_connect
 puts "hvx spares: $k hvx_spare_a, $k hvx_tapw, 1 hvx_antnp on net en"
 
-# The check word's cells (u_chk_*, ctrl33.v) stay as written: the resizer would swap them for
-# the cells it prefers, and then the block no longer holds every cell of the library.
-foreach inst [$block getInsts] {
-  if {[string match u_chk_* [$inst getName]]} { $inst setDoNotTouch 1 }
-}

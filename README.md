@@ -138,7 +138,11 @@ doglegs or a second trunk per net would.
   the extracted netlists: 5 × 5 NLDM delay and transition tables (input transition 0.05–3 ns,
   load 1–600 fF times the drive), input capacitance, internal energy, leakage per input state with `when` and `cell_leakage_power`.
   Every input and supply of every bench is driven; a bench that fails, stalls or misses a
-  measurement is an error naming cell, arc and corner. Cache keyed by corner, netlist text and
+  measurement is an error naming cell, arc and corner (a failed dynamic-gmin step of an
+  operating point is none when ngspice's true-gmin or source stepping then completes; a
+  "transient op" stays one). An arc bench whose output has not settled at the end of its hold
+  (hvx_nor3_1 rising into its heavy loads at the slow corner) runs again with a four times
+  longer hold. Cache keyed by corner, netlist text and
   bench text. Gear integration (the default rang on the extracted RC). Each ngspice runs with
   one model-evaluation thread (`set num_threads=1` after the kit's `.spiceinit`): with its
   default of a thread per core in every one of nproc parallel processes, one bench measured
@@ -242,7 +246,8 @@ the floorplan hook, which also spreads four `hvx_spare_a` with an `hvx_tapw` eac
 `hvx_antnp` on `en`). Every cell of the library has an instance: `hvx_antn` from the antenna
 tool on `ana_ok`, `hvx_inv_4` from the resizer on the power-down line, and a check word `chk[3:0]` written with
 the cells synthesis would not pick by itself there (nand3, nor3, o21ai, nand2_2, inv_8, buf_4/8,
-clkbuf_2/4/8, xor2, xnor2; instances `u_chk_*`, dont_touch from the floorplan hook). Two settings were needed
+clkbuf_2/4/8, xor2, xnor2; instances `u_chk_*`; `keep.tcl`, a PRE_FLOORPLAN hook, marks dont_touch
+those the resizer could remove or swap for an equivalent cell). Two settings were needed
 and are said in its `config.mk`: no port buffers (so the inverter of the power-down line is
 sized up), and placement by wirelength only (timing-driven placement aborts with RSZ-2008,
 "wire step options empty", an OpenROAD internal error on the strip's long nets).
@@ -288,6 +293,7 @@ and the LEFs.
 | kit LVS, one cell | `python checks/lvs.py ...` | about 4 s |
 | klayout-pex, all 17 device cells | `python3 characterize/extract.py --gds-dir build/gds --cdl-dir cells --out build/pex` | 20.3 s (8 cores), 72.9 s (2 cores) |
 | characterisation, all cells, four corners, no cache (1380 benches) | `make bench` | 31 s (8 cores), 153 s (2 cores); 1193 s before each ngspice was held to one thread |
+| the same after issue #12 (29 cells, loads to 600 fF x drive: 4072 benches) | `make bench` | not re-timed; one cached-path run of `char.py` that re-ran the changed cells took about 10 min on the shared machine (load average ~30) |
 | ctrl33, Verilog to merged GDS with the antenna stage | `make -f flow/flow.mk flow` | 121 s (8 cores), 182 s (2 cores) |
 | ctrl33 kit DRC (maximal deck, antenna) / LVS (deep) | `make -f flow/flow.mk flow-signoff` | 67 s / 12 s (8 cores); DRC 130 s (2 cores) |
 | antenna_demo flow / kit DRC | `make -f flow/flow.mk flow-signoff FLOW_DESIGN=antenna_demo` | 46 s / 54 s (8 cores) |
