@@ -190,8 +190,8 @@ passive input power, ties without `driver_type`. Leakage below the round-off flo
 - a KLayout XOR of Activ, GatPoly and Metal1 finds no hvx cell equal to any of the 84 cells of
   the kit's `sg13g2_stdcell` (and finds every kit cell when run on the kit against itself);
 - damaged copies of every cell where the damage applies, each caught by the standard check;
-  `make test` ends with the table (measured: spacing 24/24 by DRC, only contact 16/16,
-  swapped inputs 5/5, inner node 5/5 by LVS or the tie check, LEF pin moved 27/27 by the
+  `make test` ends with the table (measured: spacing 36/36 by DRC, only contact 28/28,
+  swapped inputs 17/17, inner node 12/12 by LVS or the tie check, LEF pin moved 60/60 by the
   LEF-against-layout check);
 - OpenSTA reads every Liberty without a warning; every cell, pin, arc (four tables) and input
   state is there; one arc per logic cell re-simulated with a bench written in the test lies
