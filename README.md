@@ -316,4 +316,6 @@ Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup sl
 typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
 (`LIB_FILES` = the slow Liberty) came out worse at both corners (-0.68 / -2.31 ns), and so did
 ORFS multi-corner sizing (`CORNERS="typ slow"`: -0.08 / -1.34 ns); the slow violation is left
-as found.
+as found. With the cells of issue #12 (new Liberty, the check word `chk`; `make -f flow/flow.mk
+flow flow-signoff`, 2026-12-16): +0.286 ns at typ, -0.803 ns at slow; kit DRC (antenna) clean,
+LVS PASS; synthesis now picks hvx_nor3_1 20 times, hvx_xnor2_1 16, hvx_nand3_1 8.
