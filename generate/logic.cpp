@@ -38,6 +38,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   std::vector<Slot> sl = make_slots(s, c, f, ord);
   join_gate_runs(sl, pad_choice);
   std::vector<Element> el = make_elements(s, sl);
+  for (auto& e : el) e.pin = c.is_pin(e.net);
   if (detours) split_segments(sl, el);
 
   Model m(s.name);

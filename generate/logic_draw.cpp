@@ -2,6 +2,8 @@
 // their Activ, gate contacts and pads, diffusion Activ, contact stacks and straps, trunks, labels.
 #include <map>
 
+#include <algorithm>
+
 #include "logic_parts.hpp"
 
 namespace ortap::logic {
@@ -56,8 +58,15 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         const long yc = ypad[side];
         L.add("Cont.drawing", {xc - a / 2, yc - a / 2, xc - a / 2 + a, yc - a / 2 + a});
         const std::string& net = el[sx.pad_elem[side]].net;
-        const long ph = riser_pads(D, el[sx.pad_elem[side]]) ? pad_hw_at(D, el, sx.pad_elem[side], i) : pad_half;
-        add_m1(net, {xc - ph, yc - ph, xc + ph, yc + ph});
+        const Element& pe = el[sx.pad_elem[side]];
+        long ph = pad_half, pw = pad_half;
+        if (D.detours) {
+          ph = pw = riser_pads(D, pe) ? pad_hw_at(D, el, sx.pad_elem[side], i) : pad_half;
+        } else {  // as the trunk sizes it (logic_trunks.cpp), at least a Via1 landing on a pin
+          ph = pe.lo == pe.hi ? pad_half : pe.pin ? D.via_hh : D.trunk_hw;
+          pw = std::max({ph, D.pad_hw, pe.pin ? D.via_hw : 0L});
+        }
+        add_m1(net, {xc - pw, yc - ph, xc + pw, yc + ph});
         // Risers to the trunks off the contact (the holder's and those of other segments of
         // the net that end here), as wide as the pad: a narrower one leaves M1.b notches.
         std::vector<int> reach = joined_at(el, sx.pad_elem[side], i);
@@ -65,7 +74,7 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
         for (int r : reach) {
           if (m.val(el[r].bridge)) continue;  // on Metal2: a Via1 on the pad instead
           const long yt = m.val(el[r].y);
-          if (yt != yc) add_m1(net, {xc - ph, std::min(yc, yt), xc + ph, std::max(yc, yt)});
+          if (yt != yc) add_m1(net, {xc - pw, std::min(yc, yt), xc + pw, std::max(yc, yt)});
         }
         if (!label_at.count(net)) label_at[net] = {xc, yc};
       }
@@ -131,7 +140,7 @@ CellLayout draw_ordering(const Deck& d, const Dims& D, const RowTemplate& T, lon
       continue;
     }
     const long y = m.val(el[e].y);
-    auto end_hw = [&](int i) { return sl[i].gate ? pad_half : strap_hw; };
+    auto end_hw = [&](int i) { return sl[i].gate ? (D.detours ? pad_half : D.pad_hw) : strap_hw; };
     add_m1(el[e].net, {xv(el[e].lo) - end_hw(el[e].lo), y - trunk_hw, xv(el[e].hi) + end_hw(el[e].hi), y + trunk_hw});
   }
   for (auto& [net, at] : label_at)

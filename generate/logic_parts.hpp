@@ -63,6 +63,7 @@ struct Element {
   // Detour pass (logic_metal2.cpp): a segment between two gate contacts may run on Metal2
   // instead (bridge = 1), its height then that of its Metal2; constant 0 for any other.
   bool bridgeable = false;
+  bool pin = false;  // a pin of the cell (its pads sized for a Via1 landing in the first pass)
   Lin bridge;
   long landing = 0;  // extra half height of the Via1 landing where a bridge ends on a strap
   void cover(int i) { lo = std::min(lo, i); hi = std::max(hi, i); }
@@ -76,6 +77,8 @@ struct Dims {
   long pad_area;   // M1.d
   long pad_half;   // square gate pad large enough for M1.d
   long trunk_hw, gate_space, half_actb, half_m1b;
+  // Metal1 under a Via1 (the router's pin access): V1.a with V1.c across (via_hh), V1.c1 along.
+  long via_hh, via_hw;
   long strip_top[2];  // gap-side edge of each diffusion strip
   // Second pass for cells that do not route otherwise: gate contacts on risers (logic_pads.cpp),
   // trunks beyond other nets' contacts and straps reaching their trunk across their contacts

@@ -22,6 +22,9 @@ void reach_own_strap(const Dims& D, const std::vector<Slot>& sl, int i, int side
   if (!D.detours || sl[i].rail[side]) {
     if (side == 0) m.ge(el[e].y, hi, n + ": trunk above its N contacts");
     else m.le(el[e].y, lo, n + ": trunk below its P contacts");
+    // M1.d: a strap long enough for the Metal1 minimum area on its own, where it is all the
+    // Metal1 of its net (a one-column element); a trunk across columns joins it otherwise.
+    if (!D.detours && el[e].lo != el[e].hi) return;
     if (side == 0) m.ge(el[e].y + D.trunk_hw - lo, zero + (len + D.m1c1), n + " M1.d: strap area");
     else m.ge(hi - el[e].y + D.trunk_hw, zero + (len + D.m1c1), n + " M1.d: strap area");
     return;

@@ -23,6 +23,8 @@ Dims::Dims(const Deck& d, const RowTemplate& T) {
   gate_space = std::max(d.len("Gat.b1"), d.len("Act.c"));  // uncontacted diffusion
   half_actb = (d.len("Act.b") + 1) / 2;
   half_m1b = (m1b + 1) / 2;
+  via_hh = std::max(trunk_hw, (d.len("V1.a") + 2 * d.len("V1.c") + 1) / 2);
+  via_hw = (d.len("V1.a") + 2 * d.len("V1.c1") + 1) / 2;
   strip_top[0] = T.n1;
   strip_top[1] = T.p0;
 }

@@ -122,3 +122,16 @@ def test_tap_and_fill_supply_current(name):
     substrate ties sit on their own rails)."""
     r = custom_op(BARE[name], CORNERS["typ"], [], ["m_i = i(vvdd)"], "supply")
     assert abs(r["m_i"]) < 1e-12, f"{name}: I(VDD) = {r['m_i']:.3e} A"
+
+
+@pytest.mark.parametrize("name", sorted(n for n, c in ALL.items() if c.role == "logic"))
+def test_specify_paths_are_the_arcs(name):
+    """Every logic cell's specify block in lib/hvx.v names exactly its timing arcs (input =>
+    output pairs of cells.arcs(), which the Liberty tables hold)."""
+    text = (ROOT / "lib/hvx.v").read_text()
+    m = re.search(rf"^module {name} \(.*?^endmodule", text, re.M | re.S)
+    assert m, f"no module {name} in lib/hvx.v"
+    spec = re.search(r"specify(.*?)endspecify", m.group(0), re.S)
+    assert spec, f"{name}: no specify block"
+    paths = set(re.findall(r"\((\w+)\s*=>\s*(\w+)\)", spec.group(1)))
+    assert paths == {(i, o) for i, o, _, _ in ALL[name].arcs()}, (name, paths)

@@ -63,3 +63,4 @@ set diode [odb::dbInst_create $block [$db findMaster hvx_antnp] "DIODE_en"]
 [$diode findITerm DIODE] connect [$block findNet en]
 global_connect
 puts "hvx spares: $k hvx_spare_a, $k hvx_tapw, 1 hvx_antnp on net en"
+
