@@ -56,6 +56,8 @@ def leakage_section(name, res, row):
                  + " | ".join(f(per[cn]["cell_leakage_pW"]) for cn, _ in cols) + " |")
 
         def resol(cn):
+            if any(x.get("tight_failed") for x in per[cn]["leakage"]):
+                return "not demonstrated (docs/not_met.tsv)"
             r = [x["resolution_pW"] for x in per[cn]["leakage"] if not x.get("zero_reason")]
             return f(max(r), 2) if r else "exact 0"
         s.append("| resolution | " + " | ".join(resol(cn) for cn, _ in cols) + " |")

@@ -157,6 +157,20 @@ def result(runs, state, vdd, label, has_path):
         if m0 is not None and m1 is not None:
             p[f] = (power(m0, state, vdd, f), power(m1, state, vdd, f))
     good = [f for f in p if converged(*p[f])]
+    # A frame whose nominal solve converged but whose 10x-tighter twin found no Newton solution
+    # (abstol 1e-16 lies below the round-off of a large cell's rail currents: hvx_clkbuf_8 at
+    # fast) has a value whose resolution is not demonstrated: it is returned so marked, and
+    # tests/test_leakage.py demands a row for it in docs/not_met.tsv. Frames that solved twice
+    # and disagree stay an error.
+    untight = [f for f in FRAMES if runs.get((f, 0)) is not None and runs.get((f, 1)) is None]
+    if not good and not p and untight:
+        use = "b" if "b" in untight else "a"
+        val = power(runs[(use, 0)], state, vdd, use)
+        r = {"pW": val, "pW_tight": None, "frame": use, "frames_pW": {}, "frames_converged": [],
+             "has_dc_path": has_path, "resolution_pW": None, "tight_failed": True}
+        if not has_path:
+            r["pW"], r["zero_reason"] = 0.0, "no DC path between nodes at different potentials in the models"
+        return r
     if not good:
         raise ValueError(f"{label}: no frame converged ({ {f: [f'{x:.6g}' for x in v] for f, v in p.items()} } pW, "
                          f"nominal -> 10x tighter)")

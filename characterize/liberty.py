@@ -36,9 +36,13 @@ def cell_text(name, info, d, corner, slews, loads, tie_cap):
         zero = [lk for lk in d["leakage"] if lk.get("zero_reason")]
         if zero:
             s.append(f"    /* {len(zero)} state(s) written as 0: {zero[0]['zero_reason']} */")
-        res = [lk["resolution_pW"] for lk in d["leakage"] if not lk.get("zero_reason")]
+        res = [lk["resolution_pW"] for lk in d["leakage"] if not lk.get("zero_reason") and not lk.get("tight_failed")]
         if res:
             s.append(f"    /* leakage resolution {g(max(res))} pW */")
+        untight = [lk["when"] or "-" for lk in d["leakage"] if lk.get("tight_failed")]
+        if untight:
+            s.append(f"    /* resolution not demonstrated for {', '.join(untight)}: no Newton solution at 10x "
+                     "tighter tolerances (docs/not_met.tsv) */")
         if role == "antenna":
             kit = sum(lk["kit_model_pW"] for lk in d["leakage"]) / len(d["leakage"])
             s.append("    /* diode leakage from the junction models by area and perimeter; the kit's "

@@ -15,6 +15,7 @@ from helpers import ROOT
 
 sys.path.insert(0, str(ROOT))
 import leak_bench  # noqa: E402  (checks/, on the path through helpers)
+import not_met  # noqa: E402  checks/not_met.py
 from characterize import junction, leakage  # noqa: E402
 from characterize.corners import CORNERS, LEAK_CORNERS  # noqa: E402
 from characterize.runner import Job  # noqa: E402
@@ -46,7 +47,7 @@ def characteriser_states(netlist, cell, state, corner, opts=(leakage.NOMINAL, le
 def test_every_state_converged_and_resolved_at_every_corner():
     L = RES["leakage"]
     assert set(L["corners"]) == set(LEAK_CORNERS), sorted(L["corners"])
-    bad = []
+    bad, untight = [], set()
     for cn, cells in L["corners"].items():
         for name, d in cells.items():
             for lk in d["leakage"]:
@@ -55,10 +56,19 @@ def test_every_state_converged_and_resolved_at_every_corner():
                     if lk["has_dc_path"] or lk["pW"] != 0:
                         bad.append(f"{where}: written 0 with a DC path")
                     continue
+                if lk.get("tight_failed"):
+                    # Resolution not demonstrated: must stand in the not-met list, by cell and corner.
+                    if not_met.row(f"leak_resolution:{name}:{cn}") is None:
+                        bad.append(f"{where}: no solution at 10x tighter tolerances and no row "
+                                   f"leak_resolution:{name}:{cn} in docs/not_met.tsv")
+                    untight.add(f"leak_resolution:{name}:{cn}")
+                    continue
                 if not leakage.converged(lk["pW"], lk["pW_tight"]):
                     bad.append(f"{where}: {lk['pW']} -> {lk['pW_tight']} under 10x tighter tolerances")
                 if not lk["pW"] > lk["resolution_pW"]:
                     bad.append(f"{where}: {lk['pW']} pW not above its resolution {lk['resolution_pW']}")
+    listed = {r["id"] for r in not_met.load() if r["id"].startswith("leak_resolution:")}
+    bad += [f"docs/not_met.tsv: {i} is listed but now resolved: remove the row" for i in sorted(listed - untight)]
     assert not bad, "\n".join(bad)
 
 
