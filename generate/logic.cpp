@@ -42,6 +42,7 @@ Built solve_ordering(const Deck& d, const RowTemplate& T, long phase, const Cell
   if (detours) split_segments(sl, el);
 
   Model m(s.name);
+  m.set_elim_01(detours);
   const Lin zero = m.constant(0);
   const Columns C = add_column_vars(D, T, s, sl, m);
   add_column_spacing(column_spacing(d, D, f, sl), s, C, m);

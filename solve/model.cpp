@@ -46,7 +46,7 @@ void Model::solve() {
   // Without elim_01 z3 rewrites 0/1 variables into pseudo-Boolean form first, which made these
   // small models 5 to 40 times slower (taps 0.8 s -> 0.02 s) and changed no optimum found.
   z3::params p(c);
-  p.set("elim_01", false);
+  p.set("elim_01", elim_01_);
   opt.set(p);
   std::vector<z3::expr> v;
   for (auto& x : vars_) {

@@ -30,6 +30,10 @@ class Model {
   void minimize(const Lin& e, const std::string& what) { obj_.push_back({e, true, what}); }
   void maximize(const Lin& e, const std::string& what) { obj_.push_back({e, false, what}); }
 
+  // z3's elim_01 (0/1 variables to pseudo-Boolean form): off by default (see solve()); the
+  // detour pass's models, with hundreds of 0/1 choices, solve ~10x faster with it on.
+  void set_elim_01(bool on) { elim_01_ = on; }
+
   // Solve with z3; throws std::runtime_error naming the model if infeasible.
   void solve();
   long val(const std::string& var) const;
@@ -42,6 +46,7 @@ class Model {
   std::vector<std::string> binding(const std::string& var) const;
 
  private:
+  bool elim_01_ = false;
   struct Var { std::string name; long lo, hi; };
   struct Con { Lin e; bool eq; std::string why; };  // e >= 0 or e == 0
   struct Obj { Lin e; bool min; std::string what; };

@@ -2,7 +2,7 @@
 points (x on a Metal2 track, y on a Metal1 track) where a Via1 with its Metal1 enclosure (V1.a,
 V1.c, V1.c1 from the kit's deck) lies inside the pin. Checked here on hand-drawn pins and on two
 kit cells worked out by hand. The library's own figure (lib/hvx.lef on the platform's tracks)
-is not yet met: README, "Not met"."""
+is a figure: met, or its row in docs/not_met.tsv."""
 import os
 import subprocess
 import sys
@@ -51,3 +51,19 @@ def test_command_exit_status(tmp_path):
     assert subprocess.run(cmd + ["--min", "0"], capture_output=True).returncode == 0
     r = subprocess.run(cmd + ["--min", "1"], capture_output=True, text=True)
     assert r.returncode == 1 and "3 of 4 signal pins have >= 1 access points" in r.stdout
+
+
+def test_library_pin_access_is_a_figure():
+    """Every signal pin of lib/hvx.lef has >= 2 access points on the platform's tracks, or the
+    figure stands in docs/not_met.tsv (row pin_access) with the count measured now, so that a
+    change either way is noticed."""
+    import not_met  # checks/not_met.py
+    got = points(ROOT / "lib/hvx.lef", pa.tracks_from_tcl(TRACKS))
+    pins = [len(v) for c in got.values() for v in c.values()]
+    ok = sum(k >= 2 for k in pins)
+    row = not_met.row("pin_access")
+    if row is None:
+        assert ok == len(pins), f"{ok} of {len(pins)} signal pins have two access points"
+    else:
+        assert ok < len(pins), "every pin has two access points now: remove row pin_access"
+        assert row["measured"].startswith(f"{ok} of {len(pins)} "), (ok, len(pins), row["measured"])
