@@ -252,25 +252,36 @@ passive input power, ties without `driver_type`.
   and each tie holding an `hvx_inv_1` input (a tie alone leaks 0 in the models) lie within 10 %
   of the Liberty at typ and hot.
 
-hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this README by
+At 25 °C every hvx logic cell leaks 69-198x less than the kit's 1.2 V cell of the same function
+(kit Liberty over hvx; lowest `hvx_nor2_1`, whose pull-up is now folded into two fingers per
+input, highest `hvx_nand3_1`); the antenna diodes 439-487x less. hvx against the kit's 1.2 V cells (`docs/leakage.md`, checked against this README by
 `tests/test_leakage.py`):
 
 | hvx cell | hvx typ 3.3 V 25 C (pW) | hvx hot 3.3 V 125 C (pW) | hvx fast-hot 3.6 V 125 C (pW) | kit cell | kit bench 1.2 V 25 C (pW) | kit Liberty 1.2 V 25 C (pW) | kit / hvx at 25 C |
 |---|---|---|---|---|---|---|---|
 | hvx_antn | 0.00887 | 0.301 | 0.328 | sg13g2_antennanp | 51 | 4.32 | 487x |
 | hvx_antnp | 0.00984 | 1.3 | 1.51 | sg13g2_antennanp | 51 | 4.32 | 439x |
-| hvx_aoi21_1 | 0.654 | 201 | 816 | sg13g2_a21oi_1 | 110 | 114 | 175x |
+| hvx_aoi21_1 | 1.18 | 329 | 1.33e+03 | sg13g2_a21oi_1 | 110 | 114 | 97x |
 | hvx_buf_1 | 1.16 | 298 | 1.26e+03 | sg13g2_buf_1 | 105 | 110 | 95x |
 | hvx_buf_2 | 1.73 | 447 | 1.89e+03 | sg13g2_buf_2 | 173 | 182 | 105x |
+| hvx_buf_4 | 2.89 | 744 | 3.15e+03 | sg13g2_buf_4 | 321 | 337 | 117x |
+| hvx_buf_8 | 5.77 | 1.49e+03 | 6.29e+03 | sg13g2_buf_8 | 661 | 693 | 120x |
 | hvx_decap_4 | 0 | 0 | 0 | sg13g2_decap_4 | 396 | 396 | - (hvx 0) |
 | hvx_decap_8 | 0 | 0 | 0 | sg13g2_decap_8 | 803 | 791 | - (hvx 0) |
 | hvx_inv_1 | 0.58 | 149 | 629 | sg13g2_inv_1 | 60.1 | 63 | 109x |
-| hvx_inv_2 | 1.15 | 297 | 1.26e+03 | sg13g2_inv_2 | 120 | 126 | 109x |
+| hvx_inv_2 | 1.16 | 298 | 1.26e+03 | sg13g2_inv_2 | 120 | 126 | 109x |
 | hvx_inv_4 | 2.31 | 595 | 2.52e+03 | sg13g2_inv_4 | 241 | 252 | 109x |
+| hvx_inv_8 | 4.62 | 1.19e+03 | 5.03e+03 | sg13g2_inv_8 | 481 | 504 | 109x |
 | hvx_nand2_1 | 0.576 | 149 | 625 | sg13g2_nand2_1 | 77.4 | 81.2 | 141x |
-| hvx_nor2_1 | 0.605 | 180 | 700 | sg13g2_nor2_1 | 79 | 82.9 | 137x |
+| hvx_nand2_2 | 1.15 | 299 | 1.25e+03 | sg13g2_nand2_2 | 153 | 161 | 139x |
+| hvx_nand3_1 | 0.44 | 116 | 488 | sg13g2_nand3_1 | 82.9 | 87.2 | 198x |
+| hvx_nor2_1 | 1.21 | 359 | 1.4e+03 | sg13g2_nor2_1 | 79 | 82.9 | 69x |
+| hvx_nor3_1 | 0.566 | 174 | 624 | sg13g2_nor3_1 | 90.1 | 95.1 | 168x |
+| hvx_o21ai_1 | 1.02 | 286 | 1.14e+03 | sg13g2_o21ai_1 | 122 | 127 | 124x |
 | hvx_tiehi | 0 | 0 | 0 | sg13g2_tiehi | 58 | 58.1 | - (hvx 0) |
 | hvx_tielo | 0 | 0 | 0 | sg13g2_tielo | 57.8 | 57.8 | - (hvx 0) |
+| hvx_xnor2_1 | 1.48 | 416 | 1.66e+03 | sg13g2_xnor2_1 | 185 | 195 | 132x |
+| hvx_xor2_1 | 1.19 | 418 | 1.7e+03 | sg13g2_xor2_1 | 175 | 185 | 156x |
 
 ## Checks (`make test`)
 

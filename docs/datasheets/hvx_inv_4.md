@@ -47,9 +47,9 @@ The same leakage bench on the kit's own CDL (sg13g2_inv_4, `cornerMOSlv.lib`, 1.
 | A | 320 | 1.41e+04 | 330 | 3.68 |
 | mean | 241 | 9.72e+03 | 252 | 2.31 |
 
-## Delay at typ (input transition 0.45 ns, load 48 fF: the middle of the tables)
+## Delay at typ (input transition 0.45 ns, load 120 fF: the middle of the tables)
 
 | Arc | Side inputs | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | fall_transition (ns) |
 |---|---|---|---|---|---|
-| A -> Y | - | 0.239 | 0.164 | 0.191 | 0.175 |
+| A -> Y | - | 0.378 | 0.295 | 0.328 | 0.276 |
 

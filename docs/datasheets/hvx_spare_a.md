@@ -20,9 +20,9 @@ From `characterize/leakage.py` on the netlist above: each rail's current read in
 
 | Inputs | typ 3.3 V 25 C | slow 3 V 125 C | fast 3.6 V -40 C | hot 3.3 V 125 C | fast-hot (worst case) 3.6 V 125 C |
 |---|---|---|---|---|---|
-| (no inputs) | 0.566 | 44.1 | 0.0666 | 240 | 1.35e+03 |
-| mean (cell_leakage_power) | 0.566 | 44.1 | 0.0666 | 240 | 1.35e+03 |
-| resolution | 5.7e-07 | 9e-05 | 6.7e-08 | 0.00024 | 0.0014 |
+| (no inputs) | 0.556 | 43.8 | 0.0658 | 240 | 1.35e+03 |
+| mean (cell_leakage_power) | 0.556 | 43.8 | 0.0658 | 240 | 1.35e+03 |
+| resolution | 6.6e-07 | 9e-05 | 6.6e-08 | 0.00024 | 0.0014 |
 
 ## NWell/substrate junction
 
