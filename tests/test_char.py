@@ -188,6 +188,9 @@ def simulate(cell, corner, arc, slew, load, tmp_path):
     sides = "\n".join(f"Vside_{p.lower()} {p.lower()} 0 {v * b}" for p, b in side.items())
     tr = 20 + 40 * load * 1e3 / 100                       # width of each half, ns
     t_fall = 1 + edge + tr                                 # the input starts to fall
+    # Step cap 5 ps, or 10 ps per pF of load: a 4.8 pF load (buf_8) keeps > 50 points on its
+    # output edge without 800k fixed steps over its long window.
+    step = max(0.005, 0.01 * load)
     deck = f"""* fresh check {cell.name} {inp}->{out} {corner.name} slew {slew} load {load}
 .lib {PDK}/libs.tech/ngspice/models/cornerMOShv.lib {corner.mos}
 .temp {corner.temp}
@@ -199,7 +202,7 @@ Vss vss 0 0
 Vstim {inp.lower()} 0 PULSE(0 {v} 1n {edge}n {edge}n {tr}n {2 * tr + 2 * edge}n)
 Xc {' '.join(nodes[p.upper()] for p in cell.ports)} {cell.name}
 C1 {out.lower()} 0 {load}p
-.tran 0.005n {2 * tr + 2 * edge + 2}n 0 0.005n
+.tran {step}n {2 * tr + 2 * edge + 2}n 0 {step}n
 .meas tran dr TRIG v({inp.lower()}) VAL={v / 2} RISE=1 TARG v({out.lower()}) VAL={v / 2} CROSS=1
 .meas tran df TRIG v({inp.lower()}) VAL={v / 2} FALL=1 TARG v({out.lower()}) VAL={v / 2} CROSS=2
 .meas tran tr TRIG v({out.lower()}) VAL={0.2 * v} RISE=1 TARG v({out.lower()}) VAL={0.8 * v} RISE=1
