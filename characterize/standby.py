@@ -23,6 +23,8 @@ KIT_TWIN_NAMES = {
     "hvx_aoi21_1": ("sg13g2_a21oi_1", {"B": "B1"}),
     "hvx_tiehi": ("sg13g2_tiehi", {"HI": "L_HI"}), "hvx_tielo": ("sg13g2_tielo", {"LO": "L_LO"}),
     "hvx_antn": ("sg13g2_antennanp", {"DIODE": "A"}), "hvx_antnp": ("sg13g2_antennanp", {"DIODE": "A"}),
+    # The kit has no clock buffers: its buffers of the same drive.
+    "hvx_clkbuf_2": ("sg13g2_buf_2", {}), "hvx_clkbuf_4": ("sg13g2_buf_4", {}), "hvx_clkbuf_8": ("sg13g2_buf_8", {}),
 }
 
 

@@ -140,10 +140,13 @@ TOLERANCE = 0.10
 LOGIC = [c for c in load_cells() if c.role == "logic"]
 
 
-def timing_group(parsed, cell, inp, out):
+def timing_group(parsed, cell, inp, out, sense):
+    """The timing group of one arc (a binate input has one group per sense)."""
     g = [x for x in sub(parsed, "cell") if x["args"][0] == cell][0]
     pin = [p for p in sub(g, "pin") if p["args"][0] == out][0]
-    return [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp][0]
+    t = [t for t in sub(pin, "timing") if t["attrs"]["related_pin"] == inp and t["attrs"]["timing_sense"] == sense]
+    assert len(t) == 1, (cell, inp, out, sense)
+    return t[0]
 
 
 def table_value(g, k, i, j):
@@ -245,8 +248,8 @@ def fresh_check(cell, libs_dir, points, tmp_path, caps_corner=None):
         if abs(fresh - table) > TOLERANCE * abs(table):
             bad.append(f"{what}: table {table:.4g}, fresh {fresh:.4g}")
     for n, (cn, a, picked, i, j) in enumerate(points):
-        inp, out = cell.arcs()[a][:2]
-        arc = timing_group(lib(cn), cell.name, inp, out)
+        inp, out, _, sense = cell.arcs()[a]
+        arc = timing_group(lib(cn), cell.name, inp, out, sense)
         slew, load = table_value(arc, "cell_rise", i, j)[1:]
         sim = simulate(cell, CORNERS[cn], a, slew, load, tmp_path / f"p{n}")
         for k in TABLES:
@@ -256,7 +259,7 @@ def fresh_check(cell, libs_dir, points, tmp_path, caps_corner=None):
         ci, cj = measure.CAP_POINT
         for inp in cell.inputs:
             a = next(k for k, x in enumerate(cell.arcs()) if x[0] == inp)
-            arc = timing_group(lib(caps_corner), cell.name, inp, cell.arcs()[a][1])
+            arc = timing_group(lib(caps_corner), cell.name, inp, cell.arcs()[a][1], cell.arcs()[a][3])
             slew, load = table_value(arc, "cell_rise", ci, cj)[1:]
             sim = simulate(cell, CORNERS[caps_corner], a, slew, load, tmp_path / f"cap_{inp}")
             rise, fall = pin_caps(lib(caps_corner), cell.name, inp)
@@ -285,12 +288,13 @@ def test_fresh_bench_catches_a_halved_point_and_capacitance(cell, tmp_path):
     points = draw_points(cell, rng)
     caps = rng.choice(RESIM_CORNERS)
     cn, a, picked, i, j = points[0]
-    inp, out = cell.arcs()[a][:2]
+    inp, out, side, _ = cell.arcs()[a]
+    tag = f"{inp} when {when(side)}" if cell.binate(inp, out) else inp  # flatten()'s group tag
     libs = tmp_path / "lib"
     shutil.copytree(ROOT / "lib", libs)
     f = libs / CORNERS[cn].lib_file
     path = next(p for p in table_paths(f.read_text()) if p[0][1] == (cell.name,) and p[1][1] == (out,)
-                and p[2][2] == inp and p[3][0] == picked and p[6:] == (i, j))
+                and p[2][2] == tag and p[3][0] == picked and p[6:] == (i, j))
     f.write_text(halve(f.read_text(), path))
     f = libs / CORNERS[caps].lib_file
     text = f.read_text()
@@ -317,7 +321,7 @@ def flatten(g, path=()):
         else:
             out[path + (name,)] = val
     for x in g["groups"]:
-        tag = x["attrs"].get("related_pin") or x["attrs"].get("when") or ""
+        tag = " when ".join(t for t in (x["attrs"].get("related_pin"), x["attrs"].get("when")) if t)
         out.update(flatten(x, path + ((x["kind"], tuple(x["args"]), tag),)))
     return out
 
@@ -352,7 +356,10 @@ def halve(text, path):
     (_, (cell,), _), (_, (pin,), _), (_, _, related), (table, _, _), _, _, row, col = path
     at = text.index(f"cell ({cell})")
     at = text.index(f"pin ({pin})", at)
+    related, _, cond = related.partition(" when ")  # flatten()'s tag of a binate group
     at = text.index(f'related_pin : "{related}"', at)
+    while cond and not text[at:text.index("}", at)].count(f'when : "{cond}";'):
+        at = text.index(f'related_pin : "{related}"', at + 1)
     at = text.index("values", text.index(f"{table} (", at))
     end = text.index(");", at)
     rows = list(re.finditer(r'"([^"]*)"', text[at:end]))

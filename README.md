@@ -266,6 +266,9 @@ input, highest `hvx_nand3_1`); the antenna diodes 439-487x less. hvx against the
 | hvx_buf_2 | 1.73 | 447 | 1.89e+03 | sg13g2_buf_2 | 173 | 182 | 105x |
 | hvx_buf_4 | 2.89 | 744 | 3.15e+03 | sg13g2_buf_4 | 321 | 337 | 117x |
 | hvx_buf_8 | 5.77 | 1.49e+03 | 6.29e+03 | sg13g2_buf_8 | 661 | 693 | 120x |
+| hvx_clkbuf_2 | 1.66 | 431 | 1.84e+03 | sg13g2_buf_2 | 173 | 182 | 109x |
+| hvx_clkbuf_4 | 2.76 | 718 | 3.06e+03 | sg13g2_buf_4 | 321 | 337 | 122x |
+| hvx_clkbuf_8 | 5.52 | 1.44e+03 | 6.12e+03 | sg13g2_buf_8 | 661 | 693 | 125x |
 | hvx_decap_4 | 0 | 0 | 0 | sg13g2_decap_4 | 396 | 396 | - (hvx 0) |
 | hvx_decap_8 | 0 | 0 | 0 | sg13g2_decap_8 | 803 | 791 | - (hvx 0) |
 | hvx_inv_1 | 0.58 | 149 | 629 | sg13g2_inv_1 | 60.1 | 63 | 109x |

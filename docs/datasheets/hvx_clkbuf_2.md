@@ -37,6 +37,16 @@ The NWell under the PMOS strip (drawn 10.7 um2, perimeter 13.1 um alone; in a ro
 
 **In the Liberty: no.** The Liberty holds what the cell's extracted netlist leaks; the well junction is not in that netlist (the kit's LVS and klayout-pex extract no well diode), and a cell's share depends on its neighbours (merged edges, row ends, flipped rows sharing one well), so it is given here per cell and per row for the row's owner to add.
 
+## Beside the kit's 1.2 V sg13g2_buf_2
+
+The same leakage bench on the kit's own CDL (sg13g2_buf_2, `cornerMOSlv.lib`, 1.2 V), and the kit Liberty's figure (sg13g2_stdcell_typ_1p20V_25C.lib):
+
+| Inputs (sg13g2_buf_2) | sg13g2_buf_2 bench typ 1.2 V 25 C | sg13g2_buf_2 bench hot 1.2 V 125 C | sg13g2_buf_2 Liberty typ | hvx_clkbuf_2 typ 3.3 V 25 C |
+|---|---|---|---|---|
+| !A | 195 | 8.16e+03 | 203 | 2.03 |
+| A | 151 | 5.86e+03 | 161 | 1.29 |
+| mean | 173 | 7.01e+03 | 182 | 1.66 |
+
 ## Delay at typ (input transition 0.45 ns, load 60 fF: the middle of the tables)
 
 | Arc | Side inputs | cell_rise (ns) | cell_fall (ns) | rise_transition (ns) | fall_transition (ns) |
