@@ -127,10 +127,31 @@ def test_lvs_verdict_catches_a_missing_instance(signoff, tmp_path):
     bad = tmp_path / "ctrl33.cdl"
     bad.write_text("".join(l for l in cdl if l is not cut[0]))
     run_dir = tmp_path / "lvs"
-    r = subprocess.run([KLPY, str(KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"),
-                        f"--layout={next((RUN / 'final/gds').glob('ctrl33.gds'))}", f"--netlist={bad}",
-                        "--topcell=ctrl33", f"--run_dir={run_dir}", "--run_mode=deep"],
-                       capture_output=True, text=True, timeout=900)
-    (tmp_path / "lvs.log").write_text(r.stdout + r.stderr)
-    assert "Congratulations! Netlists match." not in r.stdout + r.stderr
-    assert lvs_status(tmp_path) == "FAIL", lvs_status(tmp_path)
+    import lvs as lvs_mod  # checks/lvs.py: the one verdict reader (exit status + explicit line)
+    gds = next((RUN / "final/gds").glob("ctrl33.gds"))
+    assert lvs_mod.run_one(gds, bad, "ctrl33", run_dir, extra=("--run_mode=deep",)) == "FAIL"
+
+
+SLACK_MARGIN_NS = 0.10  # as tests/test_flow.py: a not-met row must still be what the run measures
+
+
+def test_timing_at_every_corner(signoff):
+    """LibreLane's own STA of the final block (metrics.json): hold met at every corner; setup met
+    at every corner, or its row `librelane_ctrl33_setup_<corner>` stands in docs/not_met.tsv and
+    the measured slack matches it within SLACK_MARGIN_NS (and the row must go once it closes)."""
+    import not_met  # checks/not_met.py
+    metrics = json.loads((RUN / "final/metrics.json").read_text())
+    corners = sorted(k.split("corner:")[1] for k in metrics if k.startswith("timing__setup__ws__corner:"))
+    assert {"nom_typ_3p30V_25C", "nom_slow_3p00V_125C", "nom_fast_3p60V_m40C"} <= set(corners), corners
+    for c in corners:
+        hold = metrics[f"timing__hold__ws__corner:{c}"]
+        assert hold >= 0, f"hold not met at {c}: {hold} ns"
+        setup = metrics[f"timing__setup__ws__corner:{c}"]
+        row = not_met.row(f"librelane_ctrl33_setup_{c.split('_')[1]}")
+        print(f"LibreLane ctrl33 {c}: setup {setup:+.3f} ns, hold {hold:+.3f} ns; not-met row: {row}")
+        if row is None:
+            assert setup >= 0, f"setup not met at {c}: {setup} ns (close it, or add a row to docs/not_met.tsv)"
+        else:
+            listed = float(re.match(r"\s*([-+0-9.]+)\s*ns", row["measured"]).group(1))
+            assert setup < 0, f"setup now met at {c} ({setup} ns): remove its row from docs/not_met.tsv"
+            assert abs(setup - listed) <= SLACK_MARGIN_NS, f"{c}: measured {setup} ns, docs/not_met.tsv says {listed} ns"
