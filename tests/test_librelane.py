@@ -83,7 +83,7 @@ def test_platform_hooks_ran(signoff):
     assert rep["over_after"] == []
 
 
-def test_pdk_root_links_the_kit():
+def test_pdk_root_links_the_kit(signoff):  # after make built the PDK root (no race with it)
     """The LibreLane PDK root holds links to the kit and to this repository, and only the few
     files pdk_root.py writes (derived from the ORFS platform and the library)."""
     written = {SCL / n for n in ("tracks.info", "synth_exclude.cells", "pnr_exclude.cells", "row.tcl")}
@@ -96,7 +96,7 @@ def test_pdk_root_links_the_kit():
     assert (PDK / "libs.ref/hvx/gds/hvx.gds").resolve() == ROOT / "build/gds/hvx.gds"
 
 
-def test_scl_views_follow_the_orfs_platform():
+def test_scl_views_follow_the_orfs_platform(signoff):
     """tracks.info and the exclude lists are the ORFS platform's make_tracks.tcl and DONT_USE_CELLS."""
     tracks = (ROOT / "flow/platform/hvx/make_tracks.tcl").read_text()
     for line in (SCL / "tracks.info").read_text().splitlines():
