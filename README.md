@@ -562,26 +562,34 @@ and the LEFs.
 
 Figures not yet met stand in `docs/not_met.tsv`, which `make test` prints last.
 
-`make test` prints each step's wall time at its end (`checks/ci_steps.py`). Last clean-clone runs:
+`make test` prints each step's wall time at its end (`checks/ci_steps.py`). The table below is
+the last full run after the merge of issues #10, #11, #12 (cells), #15 (LibreLane) and #16, in
+the work tree (build already made), on the 8 cores shared with a 2-core CI run beside it
+(2026-12-16). It still had failures that were fixed after it: the re-simulation of binate cells
+(the characterisation step waited 10 min on one 4.8 pF point before its step cap was scaled),
+the clock buffers' kit twins, the ctrl33 slow-corner row, and LibreLane stopping on typ setup.
+It is not a clean-clone figure; the earlier clean-clone runs (15 cells, before these issues)
+took 11 min 14 s on 8 cores and 29 min 17 s on 2.
 
-| step | what it checks | wall s, 8 cores | wall s, 2 cores | tests |
-|---|---|---|---|---|
-| rules+solver | deck parsing, z3 = CP-SAT, bad input, GDS, docs current | 38.6 | 137.8 | 23 |
-| drc | kit DRC on every cell and the array; lowered rules caught | 86.9 | 288.3 | 29 |
-| lvs | kit LVS per cell, ties reach rails, planted faults | 17.3 | 57.0 | 46 |
-| views | LEF read by OpenROAD and against layout, XOR with the kit | 7.6 | 7.4 | 8 |
-| extraction | klayout-pex netlists against the CDL, one simulated | 1.9 | 1.6 | 71 |
-| characterisation | Liberty read by OpenSTA, complete, re-simulated; Verilog against ngspice; DC bounds; STA on a path | 11.5 | 17.1 | 65 |
-| damage | damaged copies caught (table printed at the end) | 75.6 | 322.6 | 4 |
-| flow | ctrl33: every cell used, kit DRC with antenna, LVS, STA typ and slow, the antenna tool's report; antenna_demo with and without the tool; the tool's arithmetic and bad input | 311.5 | 578.9 | 41 |
-| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, the PDK root | 389.2 (in `make test` in the work tree, machine shared, load ~24; not a clean clone) | — | 8 |
+| step | what it checks | wall s, 8 cores (shared) | tests |
+|---|---|---|---|
+| rules+solver | deck parsing, z3 = CP-SAT, bad input, GDS, docs current, generator threads | 28.3 | 55 |
+| drc | kit DRC on every cell (one batched run) and the mirrored array; lowered rules; detour-pass cases | 336.2 | 79 |
+| verdicts | LVS/DRC verdicts refuse crashes (planted); the not-met list | 52.8 | 16 |
+| lvs | kit LVS per cell, ties reach rails, planted faults | 32.2 | 70 |
+| views | LEF read by OpenROAD and against layout, XOR with the kit, pin access | 16.3 | 13 |
+| extraction | klayout-pex netlists against the CDL | 2.3 | 119 |
+| characterisation | Liberty complete, re-simulated at random points, cache key, Verilog against ngspice, leakage, sizing, FO4 | 958.7 | 175 |
+| damage | damaged copies caught (table printed at the end) | 112.8 | 7 |
+| flow | ctrl33 and antenna_demo: every cell used, kit DRC with antenna, LVS, STA, the antenna tool | 473.5 | 54 |
+| librelane | ctrl33 hardened with LibreLane: kit DRC, LVS, a planted LVS fault, timing per corner | 991.2 (the flow, then its failure) | 9 |
 
-Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF): worst setup slack +0.44 ns at
-typ, -0.60 ns at slow at 4 ns. The flow sizes at typ only; sizing at the slow corner instead
-(`LIB_FILES` = the slow Liberty) came out worse at both corners (-0.68 / -2.31 ns), and so did
-ORFS multi-corner sizing (`CORNERS="typ slow"`: -0.08 / -1.34 ns); the slow violation is left
-as found and stands in `docs/not_met.tsv` (measured again on this branch: +0.440 / -0.601 ns;
-`tests/test_flow.py` holds it to the row within 0.10 ns).
-as found. With the cells of issue #12 (new Liberty, the check word `chk`; `make -f flow/flow.mk
-flow flow-signoff`, 2026-12-16): +0.286 ns at typ, -0.803 ns at slow; kit DRC (antenna) clean,
-LVS PASS; synthesis now picks hvx_nor3_1 20 times, hvx_xnor2_1 16, hvx_nand3_1 8.
+Sign-off of ctrl33 (OpenSTA on the routed netlist with its SPEF), at 4 ns: with the cells of
+issue #12 (new Liberty, the check word `chk`; `make -f flow/flow.mk flow flow-signoff`,
+2026-12-16) +0.286 ns at typ, -0.803 ns at slow (before them +0.44 / -0.60 ns); kit DRC (antenna)
+clean, LVS PASS; synthesis now picks hvx_nor3_1 20 times, hvx_xnor2_1 16, hvx_nand3_1 8. The
+flow sizes at typ only; sizing at the slow corner instead (`LIB_FILES` = the slow Liberty) came
+out worse at both corners (-0.68 / -2.31 ns, before #12), and so did ORFS multi-corner sizing
+(`CORNERS="typ slow"`: -0.08 / -1.34 ns); the slow violation stands in `docs/not_met.tsv` and
+`tests/test_flow.py` holds it to the row within 0.10 ns. LibreLane's run of the same block:
+-0.14 ns at typ, -1.48 ns at slow, +0.54 ns at fast (both rows in the list).
