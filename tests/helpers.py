@@ -1,5 +1,6 @@
 """Shared helpers for the tests: run ortap, build DRC layouts, run the kit's DRC."""
 import json
+import re
 import os
 import subprocess
 import sys
@@ -104,3 +105,22 @@ def lvs_status(signoff):
 def seed():
     """The run's seed (tests/conftest.py sets ORTAP_SEED and prints it in the header)."""
     return int(os.environ["ORTAP_SEED"])
+
+
+SLACK_MARGIN_NS = 0.10  # a slack row in docs/not_met.tsv must still be what the run measures
+
+
+def assert_slack_figure(figure_id, slack):
+    """Setup slack as a figure: met (>= 0), or its row `figure_id` stands in docs/not_met.tsv,
+    the slack still misses, and it matches the row within SLACK_MARGIN_NS (so a change either way
+    is noticed, and a figure that closes must leave the list)."""
+    import not_met  # checks/not_met.py
+    row = not_met.row(figure_id)
+    print(f"{figure_id}: {slack:+.3f} ns; not-met row: {row}")
+    if row is None:
+        assert slack >= 0, f"{figure_id}: setup not met ({slack} ns): close it, or add a row to docs/not_met.tsv"
+        return
+    listed = float(re.match(r"\s*([-+0-9.]+)\s*ns", row["measured"]).group(1))
+    assert slack < 0, f"{figure_id}: setup now met ({slack} ns): remove its row from docs/not_met.tsv"
+    assert abs(slack - listed) <= SLACK_MARGIN_NS, \
+        f"{figure_id}: measured {slack} ns, docs/not_met.tsv says {listed} ns (margin {SLACK_MARGIN_NS} ns)"

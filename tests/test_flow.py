@@ -8,9 +8,8 @@ import re
 
 import pytest
 
-from helpers import ROOT, cell_counts, drc_categories, flow_signoff, lvs_status
+from helpers import ROOT, assert_slack_figure, cell_counts, drc_categories, flow_signoff, lvs_status
 
-import not_met  # checks/not_met.py
 
 DESIGN = "ctrl33"
 WORK = ROOT / "build/flow" / DESIGN
@@ -38,29 +37,18 @@ def test_lvs_pass(signoff):
     assert lvs_status(signoff) == "PASS", f"LVS status {lvs_status(signoff)}"
 
 
-SLACK_MARGIN_NS = 0.10  # a figure in docs/not_met.tsv must still be what the run measures
-
-
 @pytest.mark.parametrize("corner", ["typ_3p30V_25C", "slow_3p00V_125C"])
 def test_sta(signoff, corner):
     """Setup at the 4 ns clock (README) is a figure: met (slack >= 0) at a corner, or its row
     `ctrl33_setup_<corner>` stands in docs/not_met.tsv and the measured slack matches the row
-    within SLACK_MARGIN_NS, so any change is noticed (and a figure that closes must leave the list)."""
+    within helpers.SLACK_MARGIN_NS, so any change is noticed (and a figure that closes must leave the list)."""
     log = (signoff / f"sta_{corner}.log").read_text()
     assert "sta exit 0" in log
     assert not re.search(r"^Error", log, re.M), re.findall(r"^Error.*", log, re.M)
     m = re.search(r"^worst slack max (\S+)", log, re.M)
     assert m and math.isfinite(float(m.group(1))), "no finite worst slack"
     slack = float(m.group(1))
-    row = not_met.row(f"ctrl33_setup_{corner.split('_')[0]}")
-    print(f"ctrl33 worst setup slack at {corner}: {slack:+.3f} ns; not-met row: {row}")
-    if row is None:
-        assert slack >= 0, f"setup not met at {corner}: {slack} ns (close it, or add a row to docs/not_met.tsv)"
-    else:
-        listed = float(re.match(r"\s*([-+0-9.]+)\s*ns", row["measured"]).group(1))
-        assert slack < 0, f"setup now met at {corner} ({slack} ns): remove its row from docs/not_met.tsv"
-        assert abs(slack - listed) <= SLACK_MARGIN_NS, \
-            f"{corner}: measured {slack} ns, docs/not_met.tsv says {listed} ns (margin {SLACK_MARGIN_NS} ns)"
+    assert_slack_figure(f"ctrl33_setup_{corner.split('_')[0]}", slack)
 
 
 def test_antenna_tool_protected_the_long_input(signoff):

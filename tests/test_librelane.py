@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import KLPY, ROOT, drc_categories, lvs_status
+from helpers import KLPY, ROOT, assert_slack_figure, drc_categories, lvs_status
 
 WORK = ROOT / "build/librelane/ctrl33"
 RUN = WORK / "run"
@@ -132,14 +132,11 @@ def test_lvs_verdict_catches_a_missing_instance(signoff, tmp_path):
     assert lvs_mod.run_one(gds, bad, "ctrl33", run_dir, extra=("--run_mode=deep",)) == "FAIL"
 
 
-SLACK_MARGIN_NS = 0.10  # as tests/test_flow.py: a not-met row must still be what the run measures
-
 
 def test_timing_at_every_corner(signoff):
     """LibreLane's own STA of the final block (metrics.json): hold met at every corner; setup met
     at every corner, or its row `librelane_ctrl33_setup_<corner>` stands in docs/not_met.tsv and
-    the measured slack matches it within SLACK_MARGIN_NS (and the row must go once it closes)."""
-    import not_met  # checks/not_met.py
+    the measured slack matches it (helpers.assert_slack_figure) (and the row must go once it closes)."""
     metrics = json.loads((RUN / "final/metrics.json").read_text())
     corners = sorted(k.split("corner:")[1] for k in metrics if k.startswith("timing__setup__ws__corner:"))
     assert {"nom_typ_3p30V_25C", "nom_slow_3p00V_125C", "nom_fast_3p60V_m40C"} <= set(corners), corners
@@ -147,11 +144,5 @@ def test_timing_at_every_corner(signoff):
         hold = metrics[f"timing__hold__ws__corner:{c}"]
         assert hold >= 0, f"hold not met at {c}: {hold} ns"
         setup = metrics[f"timing__setup__ws__corner:{c}"]
-        row = not_met.row(f"librelane_ctrl33_setup_{c.split('_')[1]}")
-        print(f"LibreLane ctrl33 {c}: setup {setup:+.3f} ns, hold {hold:+.3f} ns; not-met row: {row}")
-        if row is None:
-            assert setup >= 0, f"setup not met at {c}: {setup} ns (close it, or add a row to docs/not_met.tsv)"
-        else:
-            listed = float(re.match(r"\s*([-+0-9.]+)\s*ns", row["measured"]).group(1))
-            assert setup < 0, f"setup now met at {c} ({setup} ns): remove its row from docs/not_met.tsv"
-            assert abs(setup - listed) <= SLACK_MARGIN_NS, f"{c}: measured {setup} ns, docs/not_met.tsv says {listed} ns"
+        print(f"LibreLane ctrl33 {c}: hold {hold:+.3f} ns")
+        assert_slack_figure(f"librelane_ctrl33_setup_{c.split('_')[1]}", setup)
