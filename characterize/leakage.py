@@ -45,6 +45,17 @@ def _ohms(tok):
         (m.group(2) or "").lower() or None]
 
 
+
+def _finder(parent):
+    """find() of a union-find over the dict `parent` (path halving); union is parent[find(a)] = find(b)."""
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+    return find
+
 def dc_netlist(netlist_text, subckt):
     """The netlist at DC: nodes joined by extracted wire resistors (< WIRE_MAX_OHM) become one node (named after the
     port among them, if any) and capacitors go. Why: inside a node cluster joined by ohm and
@@ -56,13 +67,7 @@ def dc_netlist(netlist_text, subckt):
     Larger resistors (a device, not a wire) stay."""
     lines = join_continuations(netlist_text)
     parent = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
+    find = _finder(parent)
     ports, inside = [], False
     for ln in lines:
         f = ln.split()
@@ -268,13 +273,7 @@ def dc_components(netlist_text, subckt, family="hv"):
     gate current. Returns find(node)."""
     gate = _gate_conducts(family)
     parent = {}
-
-    def find(x):
-        parent.setdefault(x, x)
-        while parent[x] != x:
-            parent[x] = parent[parent[x]]
-            x = parent[x]
-        return x
+    find = _finder(parent)
 
     def union(a, b):
         parent[find(a)] = find(b)
